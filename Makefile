@@ -1,0 +1,33 @@
+CELLS := sr_bias sr_lo_balun sr_lo_driver sr_quad sr_if_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON ?= python3
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test signoff results pytest clean
+
+all: netlists signoff results
+
+netlists: $(NETLISTS)
+
+# xschem writes an empty HOME's ~/.xschem itself, but several at once can race for it
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) $<
+	@test -s $@
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# the specification table of the last run, as signoff wrote it
+results:
+	@cat build/signoff/spruce_ring/spec/table.md
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest signoff results
+
+clean:
+	rm -rf build

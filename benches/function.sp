@@ -1,0 +1,27 @@
+* spruce-ring function bench: one tone at -20 dBm, LO 170 MHz below it
+
+.param f_rf = 902.5e6 rf_dbm = -20
+.param f_lo = {f_rf - 170e6} lo_dbm = 0
+.param rf_emf = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))}
+
+.include harness.inc
+
+* RF SOURCE AND FIXTURE
+vrf rf_src 0 dc 0 sin(0 {rf_emf} {f_rf})
+rrf rf_src rf_in 50
+xfix rf_in rf_p rf_n rf_fixture
+.include rf_fixture.inc
+
+.tran 2p 80n 0 2p
+.save v(if_p) v(if_n)
+
+.control
+run
+linearize v(if_p) v(if_n)
+let vif = v(if_p) - v(if_n)
+set wr_singlescale
+set wr_vecnames
+wrdata function.data vif
+.endc
+
+.end

@@ -1,0 +1,26 @@
+* Supplies, LO source and IF load around the whole IP
+
+* a flat supply unless the bench ramps it
+.param supply_start = {vdd} ramp = 1n
+.param lo_emf = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (lo_dbm / 10))}
+
+* SUPPLIES
+vsup_a sup_a 0 dc {vdd} pwl(0 {supply_start} {ramp} {vdd})
+lsup_a sup_a sup_a1 1n
+rsup_a sup_a1 vdda 0.5
+vsup_lo sup_lo 0 dc {vdd} pwl(0 {supply_start} {ramp} {vdd})
+lsup_lo sup_lo sup_lo1 1n
+rsup_lo sup_lo1 vddlo 0.5
+lgnd vss 0 0.2n
+
+* LO FROM 50 OHM
+vlo lo_src 0 dc 0 sin(0 {lo_emf} {f_lo})
+rlo lo_src lo_in 50
+
+* DEVICE UNDER TEST
+xdut vdda vddlo vss lo_in rf_p rf_n if_p if_n spruce_ring
+
+* IF LOAD, 200 OHM SAW
+rif if_p if_n 200
+
+.include ../spice/spruce_ring.spice

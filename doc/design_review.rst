@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the
+requirements and the plan. They worked concrete cases by hand and from the kit's model
+parameters, with nothing simulated, and reported eleven faults. The plan was fixed for each of
+them and no limit was eased. The table keeps each finding with the test or run that covers it
+and says whether that test exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - A diode-connected start-up leg between the mirror nodes conducts at ss_cold and 1.62 V only
+       if \|Vthp\| < 0.36 V and lets go at ff_hot and 1.98 V only if \|Vthp\| > 0.64 V, so no corner
+       gives both.
+     - serious
+     - Current-sensing start-up in sr_bias: a long-L lvt PMOS diode pulls the sense node up, a
+       mirror of the core current pulls it down, and the node gates the injection device.
+     - startup bench at four ramps and four corners in CI, rows startup and startup_release
+       (exists). Crossings: not run yet.
+   * - R2
+     - With ratio = V_R(end)/V_R(.op), a core stuck at zero in both runs reads about 1, and a leg
+       stuck on reads 1.00 with a wrong bias.
+     - serious
+     - The .op takes .nodeset on the designed state, ratio is 0 when V_R at .op is under 10 mV,
+       and leg_pct is printed and locked.
+     - Planted fault start_leg_open must fail spec:startup (exists). One run of the deck with the
+       leg open is recorded in doc/failures.md.
+   * - R3
+     - The balun's common-mode second harmonic widens both high phases when single-ended
+       inverters slice each output at its own mean, giving 20 to 44 ps of skew at tt.
+     - serious
+     - The driver's first stage is a differential limiter deciding on lo_bp - lo_bn.
+     - lo_path at tt without mismatch prints both duty cycles (exists); lo_skew row at every
+       corner (exists).
+   * - R4
+     - The skew figure is the larger of two offsets over eight samples, so its worst sits near
+       2.5 sigma. With 1.5 ps an inverter, ss_cold fails in about half of the seed sets.
+     - serious
+     - Budget of 3 ps systematic and sigma <= 1.2 ps an inverter, with wider early stages.
+     - lo_skew row with 8 samples at every corner (exists). 30-sample run at ss_cold: not run
+       yet.
+   * - R5
+     - A last LO stage of N 24 um into 330 fF gives 135 to 200 ps edges at ss_hot against the
+       60 ps that R_on, IIP3 and skew assume.
+     - serious
+     - Last stage N >= 72 um and P about 160 um a phase, re-tapered by 3.
+     - lo_path prints the 10 to 90% edges of lo_p and lo_n (exists); two_tone at ss_hot
+       (exists).
+   * - R6
+     - The balun's common-source device, biased from the shared input node near 93 mV, is cut
+       off. Equal gm also leaves the common-gate output 1.6 dB larger because of gmb.
+     - serious
+     - Own coupling capacitor and gate bias (vcs from a replica) for the common-source device,
+       with gm_CS = gm_CG + gmb_CG.
+     - .op of both balun currents and the lo_bp and lo_bn balance at 745 MHz: run in the
+       block's own bench while designing (figures in doc/failures.md), not yet a project bench.
+   * - R7
+     - The buffer sees the commutated RF with its sum tones near 1.63 GHz, so its cubic acts on
+       the full amplitude and IM3 rises by 8 dB.
+     - serious
+     - Series-R shunt-C low-pass ahead of the gates, at least 12 dB down at 1.63 GHz.
+     - two_tone on the whole circuit (exists). Buffer-alone two-tone at 160 and 180 MHz: run
+       while designing the block, not yet a project bench.
+   * - R8
+     - At 8 mA, 64 mS and R_S 11 ohm the cascade is +12.1 dBm at tt and +10.2 dBm at ss_cold.
+     - serious
+     - 300 ohm IF termination, gm R_S about 1, Vov 0.25 V, bias devices of the pair's width bin.
+     - iip3 row at every corner (exists). Buffer-alone runs at the crossings: not run yet.
+   * - R9
+     - Under constant gm the current spreads 2.1 times, and at ss, 1.62 V, 85 C with low
+       resistors the pair enters triode.
+     - serious
+     - Load drop 0.45 V at tt with 40% of each side's current from PMOS bleed sources.
+     - two_tone and function at every corner (exist). Crossings with the pair's Vds - Vdsat:
+       not run yet.
+   * - R10
+     - Q 20 windings lose more than the 0.5 dB booked for the fixture.
+     - moderate
+     - Tuned fixture, its loss measured in every deck that uses it.
+     - two_tone prints fixture_loss_db from a terminated copy of the fixture (exists).
+   * - R11
+     - The 5 pF coupling against the gate and bottom-plate capacitance costs 0.5 to 0.7 dB.
+     - moderate
+     - Booked in the gain budget; the low-pass was placed ahead of the coupling capacitor.
+     - function at tt and every corner (exists).

@@ -1,0 +1,1 @@
+"""Measurements and behavioural model of the spruce-ring mixer."""

@@ -1,0 +1,39 @@
+"""Post of the function bench: conversion gain of one tone to the 170 MHz IF."""
+
+import argparse
+import os
+import sys
+
+from . import tones, waves
+
+
+def gain_db(time, if_volts, rf, lo, source_dbm, if_ohms=200.0):
+    """IF power at |rf - lo| over the available source power."""
+    amplitudes, _ = tones.fit(time, if_volts, tones.mixing_frequencies((rf,), lo))
+    return tones.dbm(tones.nearest(amplitudes, abs(rf - lo)), if_ohms) - source_dbm
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="spruce.function")
+    parser.add_argument("--record", default="function.data")
+    parser.add_argument("--rf", type=float, default=None, help="default: $SIGNOFF_F_RF")
+    parser.add_argument("--if-hz", type=float, default=170e6)
+    parser.add_argument("--source-dbm", type=float, default=-20.0)
+    parser.add_argument("--start", type=float, default=30e-9)
+    parser.add_argument("--stop", type=float, default=80e-9)
+    args = parser.parse_args(argv)
+    try:
+        rf = args.rf if args.rf is not None else float(os.environ.get("SIGNOFF_F_RF", "nan"))
+        if not rf > 0:
+            raise ValueError("no RF frequency: give --rf or set SIGNOFF_F_RF")
+        table = waves.read_table(waves.run_folder() / args.record, ["time", "vif"])
+        part = waves.window(table, args.start, args.stop)
+        waves.say("gain_db", gain_db(part["time"], part["vif"], rf, rf - args.if_hz, args.source_dbm))
+    except (waves.BadRecord, ValueError, KeyError) as error:
+        print(f"spruce.function: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

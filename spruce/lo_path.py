@@ -1,0 +1,122 @@
+"""Post of the LO-path bench: skew, duty cycle and edges at the quad gates, and LO power in the IF load."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import tones, waves
+
+
+def crossings(time, volts, level, rising):
+    """Times at which the waveform passes the level in one direction, by linear interpolation."""
+    above = volts > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    share = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def mean_offset(late, early, period):
+    """Mean of each crossing in late less the crossing in early nearest to it."""
+    if len(late) == 0 or len(early) == 0:
+        raise ValueError("a phase has no crossing in the window")
+    offsets = np.array([t - early[np.argmin(np.abs(early - t))] for t in late])
+    if np.any(np.abs(offsets) > period / 4):
+        raise ValueError("the two phases are not complementary: a crossing has no partner within a quarter period")
+    return float(np.mean(offsets))
+
+
+def swing(volts):
+    low, high = float(np.min(volts)), float(np.max(volts))
+    if high - low < 1e-3:
+        raise ValueError("a gate does not switch")
+    return low, high
+
+
+def edge_time(time, volts, rising):
+    """Mean 10 to 90% time of the edges in one direction."""
+    low, high = swing(volts)
+    first = crossings(time, volts, low + 0.1 * (high - low), rising)
+    second = crossings(time, volts, low + 0.9 * (high - low), rising)
+    if not rising:
+        first, second = second, first
+    spans = [later[0] - t for t in first if len(later := second[second > t])]
+    if not spans:
+        raise ValueError("no whole edge in the window")
+    return float(np.mean(spans))
+
+
+def duty(time, volts):
+    low, high = swing(volts)
+    rises = crossings(time, volts, (low + high) / 2, True)
+    if len(rises) < 2:
+        raise ValueError("fewer than two periods in the window")
+    keep = (time >= rises[0]) & (time <= rises[-1])
+    step = np.gradient(time[keep])
+    return float(np.sum(step * (volts[keep] > (low + high) / 2)) / np.sum(step))
+
+
+def cycle_mean(time, values, frequency):
+    """Mean over the whole LO cycles that fit in the record from its start."""
+    cycles = int((time[-1] - time[0]) * frequency * (1 + 1e-9))
+    if cycles < 1:
+        raise ValueError("the record is shorter than one LO cycle")
+    keep = time <= time[0] + cycles / frequency * (1 + 1e-9)
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[0]))
+
+
+def balance(time, positive, negative, frequency):
+    """Amplitude ratio in dB and phase difference in degrees of two outputs at the LO fundamental."""
+    amplitudes = [tones.fit(time, volts, [frequency * k for k in range(1, 6)])[0][frequency] for volts in (positive, negative)]
+    if min(map(abs, amplitudes)) == 0:
+        raise ValueError("a balun output carries no LO")
+    ratio = amplitudes[0] / amplitudes[1]
+    return 20 * np.log10(abs(ratio)), float(np.degrees(np.angle(ratio)) % 360)
+
+
+def figures(time, lo_p, lo_n, if_volts, frequency, supply_amps=None, lo_dbm=0.0, if_ohms=200.0):
+    period = 1 / frequency
+    levels = [sum(swing(v)) / 2 for v in (lo_p, lo_n)]
+    p_rise, p_fall = (crossings(time, lo_p, levels[0], rising) for rising in (True, False))
+    n_rise, n_fall = (crossings(time, lo_n, levels[1], rising) for rising in (True, False))
+    offsets = [mean_offset(p_rise, n_fall, period), mean_offset(p_fall, n_rise, period)]
+    amplitudes, _ = tones.fit(time, if_volts, [frequency * k for k in range(1, 8)])
+    found = {} if supply_amps is None else {"idd_ma": 1e3 * cycle_mean(time, supply_amps, frequency)}
+    return found | {
+        "skew_ps": 1e12 * max(map(abs, offsets)),
+        "offset_rise_ps": 1e12 * offsets[0],
+        "offset_fall_ps": 1e12 * offsets[1],
+        "duty_p_pct": 100 * duty(time, lo_p),
+        "duty_n_pct": 100 * duty(time, lo_n),
+        "rise_p_ps": 1e12 * edge_time(time, lo_p, True),
+        "fall_p_ps": 1e12 * edge_time(time, lo_p, False),
+        "rise_n_ps": 1e12 * edge_time(time, lo_n, True),
+        "fall_n_ps": 1e12 * edge_time(time, lo_n, False),
+        "isolation_db": lo_dbm - tones.dbm(amplitudes[frequency], if_ohms),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="spruce.lo_path")
+    parser.add_argument("--record", default="lo_path.data")
+    parser.add_argument("--lo", type=float, default=745e6)
+    parser.add_argument("--lo-dbm", type=float, default=0.0)
+    parser.add_argument("--start", type=float, default=20e-9)
+    parser.add_argument("--stop", type=float, default=40e-9)
+    args = parser.parse_args(argv)
+    try:
+        table = waves.read_table(waves.run_folder() / args.record, ["time", "lop", "lon", "vif", "idd", "lobp", "lobn"])
+        part = waves.window(table, args.start, args.stop)
+        found = figures(part["time"], part["lop"], part["lon"], part["vif"], args.lo, part["idd"], args.lo_dbm)
+        found["balun_ratio_db"], found["balun_phase_deg"] = balance(part["time"], part["lobp"], part["lobn"], args.lo)
+        for name, value in found.items():
+            waves.say(name, value)
+    except (waves.BadRecord, ValueError) as error:
+        print(f"spruce.lo_path: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

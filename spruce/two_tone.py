@@ -1,0 +1,54 @@
+"""Post of the two-tone bench: IIP3 at the IP's RF terminals and transducer gain."""
+
+import argparse
+import sys
+
+from . import tones, waves
+
+
+def figures(time, if_volts, fixture_volts, f1, f2, lo, source_dbm=-10.0, if_ohms=200.0, fixture_ohms=200.0):
+    """IIP3, gain and fixture loss from the IF load and the terminated fixture copy, each a differential voltage."""
+    rf = (f1, f2)
+    at_if, if_residual = tones.fit(time, if_volts, tones.mixing_frequencies(rf, lo))
+    at_fixture, _ = tones.fit(time, fixture_volts, tones.mixing_frequencies(rf, 0.0, rf_order=3, lo_order=0))
+    delivered = [tones.dbm(tones.nearest(at_fixture, f), fixture_ohms) for f in rf]
+    available = sum(delivered) / 2
+    fundamental = [tones.dbm(tones.nearest(at_if, abs(f - lo)), if_ohms) for f in rf]
+    products = [tones.dbm(tones.nearest(at_if, abs(2 * f1 - f2 - lo)), if_ohms),
+                tones.dbm(tones.nearest(at_if, abs(2 * f2 - f1 - lo)), if_ohms)]
+    # Each product is read against the fundamental beside it: 2 f1 - f2 with f1, 2 f2 - f1 with f2.
+    intercepts = [available + (fund - product) / 2 for fund, product in zip(fundamental, products)]
+    return {
+        "iip3_dbm": min(intercepts),
+        "gain_db": min(fundamental) - source_dbm,
+        "fixture_loss_db": source_dbm - available,
+        "im3_low_dbm": products[0],
+        "im3_high_dbm": products[1],
+        "if_residual_mv": 1e3 * if_residual,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="spruce.two_tone")
+    parser.add_argument("--record", default="two_tone.data")
+    parser.add_argument("--f1", type=float, default=890e6)
+    parser.add_argument("--f2", type=float, default=910e6)
+    parser.add_argument("--lo", type=float, default=730e6)
+    parser.add_argument("--source-dbm", type=float, default=-10.0)
+    parser.add_argument("--start", type=float, default=30e-9)
+    parser.add_argument("--stop", type=float, default=80e-9)
+    args = parser.parse_args(argv)
+    try:
+        table = waves.read_table(waves.run_folder() / args.record, ["time", "vif", "vfix"])
+        part = waves.window(table, args.start, args.stop)
+        found = figures(part["time"], part["vif"], part["vfix"], args.f1, args.f2, args.lo, args.source_dbm)
+        for name, value in found.items():
+            waves.say(name, value)
+    except (waves.BadRecord, ValueError, KeyError) as error:
+        print(f"spruce.two_tone: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

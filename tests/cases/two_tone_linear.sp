@@ -1,0 +1,14 @@
+* two-tone post on a linear resistive network of the IP's impedances
+
+.param f_rf1 = 890e6 f_rf2 = 910e6 rf_dbm = -10
+
+* LINEAR STAND-IN: 300 ohm differential at the RF terminals, then a divider into the 200 ohm IF load
+rin_p rf_p 0 150
+rin_n rf_n 0 150
+rser_p rf_p if_p 50
+rser_n rf_n if_n 50
+rif if_p if_n 200
+
+.include ../../benches/two_tone_stimulus.inc
+
+.end

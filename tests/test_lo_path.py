@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from spruce import lo_path
+from synthetic import tone_sum, volts_for, write_table
+
+LO = 745e6
+PERIOD = 1 / LO
+TIME = np.arange(20e-9, 40e-9, 1e-12)
+
+
+def square(time, rise_at, fall_at, edge, low=0.0, high=1.8):
+    """A periodic trapezoid through half swing at rise_at going up and at fall_at going down."""
+    phase = (time - rise_at) % PERIOD
+    high_for = (fall_at - rise_at) % PERIOD
+    level = np.select(
+        [phase < edge / 2, phase < high_for - edge / 2, phase < high_for + edge / 2, phase > PERIOD - edge / 2],
+        [0.5 + phase / edge, 1.0, 0.5 - (phase - high_for) / edge, 0.5 + (phase - PERIOD) / edge],
+        0.0)
+    return low + (high - low) * level
+
+
+def phases(rise_offset, fall_offset, duty=0.5, edge=50e-12):
+    """lo_p rises rise_offset after lo_n falls, and falls fall_offset after lo_n rises."""
+    lo_p = square(TIME, 0.1e-9, 0.1e-9 + duty * PERIOD, edge)
+    lo_n = square(TIME, 0.1e-9 + duty * PERIOD - fall_offset, 0.1e-9 - rise_offset, edge)
+    return lo_p, lo_n
+
+
+def test_skew_is_the_larger_offset_in_either_order():
+    feed = tone_sum(TIME, [(LO, -40, 200, 0.0)])
+    one = lo_path.figures(TIME, *phases(5e-12, -12e-12), feed, LO)
+    other = lo_path.figures(TIME, *phases(-12e-12, 5e-12), feed, LO)
+    assert one["skew_ps"] == pytest.approx(12, abs=0.2)
+    assert other["skew_ps"] == pytest.approx(12, abs=0.2)
+    assert one["offset_rise_ps"] == pytest.approx(5, abs=0.2)
+    assert one["offset_fall_ps"] == pytest.approx(-12, abs=0.2)
+
+
+def test_edges_duty_and_isolation():
+    feed = tone_sum(TIME, [(LO, -42, 200, 0.4), (2 * LO, -30, 200, 0.0)])
+    found = lo_path.figures(TIME, *phases(0, 0, duty=0.55, edge=50e-12), feed, LO)
+    for name in ("rise_p_ps", "fall_p_ps", "rise_n_ps", "fall_n_ps"):
+        assert found[name] == pytest.approx(40, abs=1.5)
+    assert found["duty_p_pct"] == pytest.approx(55, abs=0.3)
+    assert found["duty_n_pct"] == pytest.approx(45, abs=0.3)
+    assert found["isolation_db"] == pytest.approx(42, abs=0.05)
+
+
+def test_supply_current_is_the_mean_over_whole_cycles():
+    feed = tone_sum(TIME, [(LO, -40, 200, 0.0)])
+    ripple = 0.024 + 0.01 * np.sin(2 * np.pi * LO * TIME + 0.3) + 0.004 * np.cos(4 * np.pi * LO * TIME)
+    found = lo_path.figures(TIME, *phases(0, 0), feed, LO, supply_amps=ripple)
+    assert found["idd_ma"] == pytest.approx(24.0, abs=0.01)
+    assert lo_path.figures(TIME, *phases(0, 0), feed, LO, supply_amps=ripple / 2)["idd_ma"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_balun_balance_in_db_and_degrees():
+    positive = tone_sum(TIME, [(LO, -10, 200, 0.0), (2 * LO, -30, 200, 0.0)])
+    negative = tone_sum(TIME, [(LO, -10.5, 200, np.radians(-178)), (2 * LO, -30, 200, 0.0)])
+    ratio, phase = lo_path.balance(TIME, positive, negative, LO)
+    assert ratio == pytest.approx(0.5, abs=0.01)
+    assert phase == pytest.approx(178, abs=0.05)
+    ratio, phase = lo_path.balance(TIME, negative, positive, LO)
+    assert ratio == pytest.approx(-0.5, abs=0.01)
+    assert phase == pytest.approx(182, abs=0.05)
+
+
+def test_phases_that_do_not_switch_or_pair_are_refused():
+    feed = tone_sum(TIME, [(LO, -40, 200, 0.0)])
+    lo_p, _ = phases(0, 0)
+    with pytest.raises(ValueError):
+        lo_path.figures(TIME, lo_p, np.full_like(TIME, 0.9), feed, LO)
+    with pytest.raises(ValueError):
+        lo_path.figures(TIME, lo_p, lo_p, feed, LO)
+
+
+def test_post_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert lo_path.main([]) == 1
+    lo_p, lo_n = phases(0, 0)
+    write_table(tmp_path / "lo_path.data", {"time": TIME, "lop": lo_p, "lon": lo_n})
+    assert lo_path.main([]) == 1
+    write_table(tmp_path / "lo_path.data", {"time": TIME, "lop": lo_p, "lon": lo_n, "vif": 0 * TIME + volts_for(-50, 200),
+                                            "idd": 0 * TIME + 0.02, "lobp": lo_p, "lobn": lo_n})
+    (tmp_path / "lo_path.data").write_text((tmp_path / "lo_path.data").read_text().replace("e-08", "e-0x", 3))
+    assert lo_path.main([]) == 1

@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+from spruce import two_tone
+from synthetic import tone_sum, write_table
+
+F1, F2, LO = 890e6, 910e6, 730e6
+TIME = np.arange(30e-9, 80e-9, 2e-12)
+
+
+def record(fundamentals=(-13.0, -13.5), products=(-70.0, -74.0), delivered=(-10.6, -10.7)):
+    if_tones = [(160e6, fundamentals[0], 200, 0.2), (180e6, fundamentals[1], 200, 1.1),
+                (140e6, products[0], 200, -0.4), (200e6, products[1], 200, 2.0),
+                (730e6, -40, 200, 0.0), (1620e6, -20, 200, 0.5), (890e6, -45, 200, 0.0)]
+    fixture_tones = [(F1, delivered[0], 200, 0.0), (F2, delivered[1], 200, 0.7)]
+    return tone_sum(TIME, if_tones, offset=0.02), tone_sum(TIME, fixture_tones)
+
+
+def test_intercept_and_gain_from_known_tones():
+    vif, vfix = record()
+    found = two_tone.figures(TIME, vif, vfix, F1, F2, LO)
+    available = (-10.6 - 10.7) / 2
+    assert found["fixture_loss_db"] == pytest.approx(-10 - available, abs=0.01)
+    assert found["iip3_dbm"] == pytest.approx(available + (-13.0 + 70.0) / 2, abs=0.1)
+    assert found["gain_db"] == pytest.approx(-13.5 + 10, abs=0.05)
+
+
+def test_worst_product_is_taken_in_either_order():
+    low_worse = two_tone.figures(TIME, *record(products=(-64.0, -74.0)), F1, F2, LO)
+    high_worse = two_tone.figures(TIME, *record(products=(-74.0, -64.0)), F1, F2, LO)
+    available = (-10.6 - 10.7) / 2
+    assert low_worse["iip3_dbm"] == pytest.approx(available + (-13.0 + 64.0) / 2, abs=0.1)
+    assert high_worse["iip3_dbm"] == pytest.approx(available + (-13.5 + 64.0) / 2, abs=0.1)
+
+
+def test_worse_fundamental_sets_the_gain_in_either_order():
+    one = two_tone.figures(TIME, *record(fundamentals=(-12.0, -15.0)), F1, F2, LO)
+    other = two_tone.figures(TIME, *record(fundamentals=(-15.0, -12.0)), F1, F2, LO)
+    assert one["gain_db"] == pytest.approx(-5.0, abs=0.05)
+    assert other["gain_db"] == pytest.approx(-5.0, abs=0.05)
+
+
+def test_half_the_if_amplitude_is_6_db_less_gain_and_3_db_less_intercept():
+    vif, vfix = record()
+    full = two_tone.figures(TIME, vif, vfix, F1, F2, LO)
+    half = two_tone.figures(TIME, vif / 2, vfix, F1, F2, LO)
+    assert full["gain_db"] - half["gain_db"] == pytest.approx(6.02, abs=0.02)
+    assert full["iip3_dbm"] == pytest.approx(half["iip3_dbm"], abs=0.02)
+
+
+def test_stronger_product_lowers_the_intercept():
+    weak = two_tone.figures(TIME, *record(products=(-80.0, -80.0)), F1, F2, LO)
+    strong = two_tone.figures(TIME, *record(products=(-60.0, -60.0)), F1, F2, LO)
+    assert weak["iip3_dbm"] - strong["iip3_dbm"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_post_fails_on_missing_cut_or_garbled_records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert two_tone.main([]) == 1
+    vif, vfix = record()
+    write_table(tmp_path / "two_tone.data", {"time": TIME[:5000], "vif": vif[:5000], "vfix": vfix[:5000]})
+    assert two_tone.main([]) == 1
+    write_table(tmp_path / "two_tone.data", {"time": TIME, "vif": vif, "vfix": vfix})
+    text = (tmp_path / "two_tone.data").read_text().split("\n")
+    text[100] = text[100][:20] + " 1.0q3 "
+    (tmp_path / "two_tone.data").write_text("\n".join(text))
+    assert two_tone.main([]) == 1
+
+
+def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    vif, vfix = record()
+    write_table(tmp_path / "two_tone.data", {"time": TIME, "vif": vif, "vfix": vfix})
+    assert two_tone.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["iip3_dbm"]) == pytest.approx(-10.65 + (-13.0 + 70.0) / 2, abs=0.1)

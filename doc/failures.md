@@ -1,0 +1,82 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the
+schematic unless an entry says otherwise.
+
+## Beta multiplier out of headroom with regular PMOS mirrors
+
+The first bias core used pfet_01v8 mirrors at L = 1 um. The kit's model gives |Vth| of about
+1.0 V at that length (0.59 V at L = 0.15 um), so the PMOS diode needed Vsg of 1.3 V at 100 uA
+and left no room at 1.62 V. The core current also moved by 40% between 1.6 and 2.0 V with L =
+0.15 um core NMOS. Fix: pfet_01v8_lvt mirrors at L = 0.5 um and core NMOS of 5 um fingers at
+L = 0.5 um. The core current then spreads 0.69x (ss_cold) to 1.29x (ff_hot) of tt in a .op of
+the core alone.
+
+## Start-up sense node too low at ss_cold
+
+A long-L pfet_01v8 pull-up on the sense node would sit near vdda - 1.2 V at ss_cold, below the
+injection device's threshold, which is the fault R1 of the design review in another form. Fix:
+the pull-up is a pfet_01v8_lvt diode of L = 8 um. With the injection device's drain left open
+(the planted fault start_leg_open), a 10 us ramp at ss_cold left the core at zero in a run of
+the core alone, while the other corners started by leakage.
+
+## Loop gain depended on the break point
+
+The first Tian post took the current ratio with the wrong sign. It read a DC loop gain of 0.55
+with the probe at the PMOS diode and 0.37 with the probe at the NMOS diode. Fix: the current
+ratio is the share entering the y side over the share entering the x side. Both break points
+then give -0.58 (positive feedback), and tests/test_bias_loop.py checks the formula against a
+two-port with a known return ratio.
+
+## Measures not visible to the control block
+
+.meas results of the netlist were printed but were not vectors in the .control block after
+`run`, and a `.meas param` was evaluated twice and failed the second time. Fix: the startup
+bench reads its figures from the last points of the run, and the LO-path post takes the supply
+current from the waveform over whole LO cycles.
+
+## Half-bin neighbours corrupted the 200 MHz product
+
+With LO harmonics up to the fifth in the fit, 4 f_lo - 3 f2 (190 MHz) and 4 f_lo - 2 f1 - f2
+(210 MHz) sit half a bin from the 200 MHz product over the 50 ns window. The fit shared the
+unmodelled high-frequency content between them and read IM3 at 200 MHz 25 dB too high, so the
+two-tone bench at tt reported +6.0 dBm. Fix: the fit stops at the third LO harmonic, where the
+condition number is 31. The same record then gives +15.7 dBm, and rectangular, Hann and
+Blackman-Harris weightings agree on both products within 1 dB.
+
+## Balun phase error with the CS coupling taken from lo_in
+
+Coupling the common-source gate from lo_in put the phase lead of the input capacitor on one side
+only, and lo_bp and lo_bn were 191.6 degrees apart at 745 MHz. Fix: the CS coupling capacitor is
+taken from the common-gate input node, which gives 179.6 degrees in the balun's own bench.
+
+## Balun CG gate bias above the supply
+
+With nfet_01v8 devices the vcg replica reached 1.64 V at ss_hot with high resistors, above the
+1.62 V supply. Fix: nfet_01v8_lvt for both balun devices and their replicas (vcg 1.51 V there).
+The PMOS source feeding the vcg replica then has about 0.11 V and leaves saturation at ss_hot,
+which is still open.
+
+## IF low-pass behind the coupling capacitor
+
+The 5 pF coupling capacitor ahead of the 1.5 pF shunt formed a capacitive divider and the chain
+lost 3.3 to 3.9 dB at 170 MHz in the buffer's own bench. Fix: the series-R shunt-C low-pass
+sits ahead of the coupling capacitor.
+
+## IF buffer gain below its budget
+
+The buffer's A_v is 1.22 at tt against 1.55 booked, because the L = 0.15 um pair has an output
+resistance of about 250 ohm and its gmb adds 11% of degeneration. At ff_hot it falls to 1.09.
+The whole circuit then misses the gain row at ss_cold (-5.21 dB) and ff_hot (-5.96 dB) in the
+two-tone bench. Open: see signoff/pending.
+
+## Supply resonance of the LO driver
+
+The 1 nH bond inductance of vddlo against 45 pF of decoupling rang at 750 MHz, on top of the
+LO. Fix: about 31 pF of the decoupling sits behind 5 ohm of poly, which damps the resonance.
+
+## Skew from a narrow limiter pair
+
+A narrow differential limiter pair put its tail in triode at ss and gave 27 ps of skew, and
+first inverters of N 3 um gave 16.7 ps in the worst of eight samples at ss_cold. Fix: a limiter
+pair of 30 um and first inverters of N 6 um, which gave 7.7 ps in the driver's own bench.
