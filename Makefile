@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff results pytest clean
+.PHONY: all netlists test signoff results pytest buffer clean
 
 all: netlists signoff results
 
@@ -23,6 +23,10 @@ signoff: netlists
 # the specification table of the last run, as signoff wrote it
 results:
 	@cat build/signoff/spruce_ring/spec/table.md
+
+# the IF buffer alone at every corner, for its own intercept beside the chain's
+buffer: netlists
+	signoff sim signoff/spruce_ring.toml buffer_two_tone --corner tt,ss_cold,ss_hot,ff_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,7 @@
 
 .include harness.inc
 .include rf_idle.inc
+.param lo_emf = 0
 
 iinj 0 xdut.xbias.nb dc 0 ac 0
 

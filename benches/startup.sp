@@ -1,9 +1,12 @@
 * spruce-ring start-up bench: supplies ramp from 0 V in {ramp}, LO idle
 
-.param ramp = 1u lo_dbm = 0 f_lo = 745e6 supply_start = 0
+.param lo_dbm = 0 f_lo = 745e6
 
 .include harness.inc
 .include rf_idle.inc
+
+* after the harness, whose flat supply and running LO these replace
+.param ramp = 1u supply_start = 0 lo_emf = 0
 
 * designed state of the beta multiplier for the reference operating point
 .nodeset v(xdut.xbias.pg) = {vdd - 0.7} v(xdut.xbias.ng) = 0.9

@@ -6,4 +6,14 @@
 .include harness.inc
 .include two_tone_stimulus.inc
 
+* IF PAIR HEADROOM AT THE TWO-TONE PEAK
+.save @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vdsat]
+.control
+setplot tran1
+let margin_p = @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_n = @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata headroom.data margin_p margin_n
+.endc
+
 .end

@@ -37,11 +37,17 @@ def main(argv=None):
     parser.add_argument("--source-dbm", type=float, default=-10.0)
     parser.add_argument("--start", type=float, default=30e-9)
     parser.add_argument("--stop", type=float, default=80e-9)
+    parser.add_argument("--headroom", metavar="RECORD",
+                        help="record of the IF pair's Vds - Vdsat (columns margin_p, margin_n), printed as its least value")
     args = parser.parse_args(argv)
     try:
         table = waves.read_table(waves.run_folder() / args.record, ["time", "vif", "vfix"])
         part = waves.window(table, args.start, args.stop)
         found = figures(part["time"], part["vif"], part["vfix"], args.f1, args.f2, args.lo, args.source_dbm)
+        if args.headroom:
+            margins = waves.window(waves.read_table(waves.run_folder() / args.headroom, ["time", "margin_p", "margin_n"]),
+                                   args.start, args.stop)
+            found["pair_headroom_v"] = min(float(margins[name].min()) for name in ("margin_p", "margin_n"))
         for name, value in found.items():
             waves.say(name, value)
     except (waves.BadRecord, ValueError, KeyError) as error:

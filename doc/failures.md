@@ -16,9 +16,13 @@ the core alone.
 
 A long-L pfet_01v8 pull-up on the sense node would sit near vdda - 1.2 V at ss_cold, below the
 injection device's threshold, which is the fault R1 of the design review in another form. Fix:
-the pull-up is a pfet_01v8_lvt diode of L = 8 um. With the injection device's drain left open
-(the planted fault start_leg_open), a 10 us ramp at ss_cold left the core at zero in a run of
-the core alone, while the other corners started by leakage.
+the pull-up is a pfet_01v8_lvt diode of L = 8 um.
+
+The startup deck was run once on the whole circuit with the injection device's drain left open
+(the planted fault start_leg_open), by `signoff sim signoff/spruce_ring.toml startup` on a copy
+with the patch applied. The core stayed at zero at ss_cold for all four ramps (ratio 4.7e-5 to
+7.9e-5), and started by leakage at tt, ss_hot and ff_hot (ratio 0.997 to 1.000). leg_pct has no
+meaning there, as both currents are near zero (1.2 to 111%).
 
 ## Loop gain depended on the break point
 
@@ -34,6 +38,15 @@ two-port with a known return ratio.
 `run`, and a `.meas param` was evaluated twice and failed the second time. Fix: the startup
 bench reads its figures from the last points of the run, and the LO-path post takes the supply
 current from the waveform over whole LO cycles.
+
+## Start-up bench ran a supply step with the LO on
+
+The first startup deck set its ramp, its zero starting supply and an idle LO ahead of including
+the shared harness, whose own defaults came later and won. The supplies then stood at full
+voltage from t = 0 while every node started at zero, and the LO ran at 0 dBm for the whole
+12 us, so one run at a 10 us ramp took 12 minutes. Fix: the bench sets these after the include.
+A run of tt at a 10 us ramp then read 0.974 V on vdda at 5.4 us, and all sixteen runs took about
+five minutes on three cores.
 
 ## Half-bin neighbours corrupted the 200 MHz product
 
