@@ -18,9 +18,16 @@ def crossings(time, volts, level, rising):
 
 
 def mean_offset(late, early, period):
-    """Mean of each crossing in late less the crossing in early nearest to it."""
+    """Mean of each crossing in late less the crossing in early nearest to it.
+
+    A crossing within a quarter period of the window's ends may have lost its partner to the cut, so
+    only those with room for a partner on both sides are paired.
+    """
     if len(late) == 0 or len(early) == 0:
         raise ValueError("a phase has no crossing in the window")
+    late = late[(late >= early[0] - period / 4) & (late <= early[-1] + period / 4)]
+    if len(late) == 0:
+        raise ValueError("no crossing of one phase lies among the other's")
     offsets = np.array([t - early[np.argmin(np.abs(early - t))] for t in late])
     if np.any(np.abs(offsets) > period / 4):
         raise ValueError("the two phases are not complementary: a crossing has no partner within a quarter period")

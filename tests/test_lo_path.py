@@ -37,6 +37,16 @@ def test_skew_is_the_larger_offset_in_either_order():
     assert one["offset_fall_ps"] == pytest.approx(-12, abs=0.2)
 
 
+def test_a_partner_cut_off_by_the_window_is_not_an_error():
+    feed = tone_sum(TIME, [(LO, -40, 200, 0.0)])
+    lo_p, lo_n = phases(8e-12, -6e-12)
+    # start the window between an lo_n fall and the lo_p rise that answers it
+    start = 0.1e-9 + 20 * PERIOD - 3e-12
+    keep = TIME >= start
+    found = lo_path.figures(TIME[keep], lo_p[keep], lo_n[keep], feed[keep], LO)
+    assert found["skew_ps"] == pytest.approx(8, abs=0.2)
+
+
 def test_edges_duty_and_isolation():
     feed = tone_sum(TIME, [(LO, -42, 200, 0.4), (2 * LO, -30, 200, 0.0)])
     found = lo_path.figures(TIME, *phases(0, 0, duty=0.55, edge=50e-12), feed, LO)

@@ -57,6 +57,15 @@ two-tone bench at tt reported +6.0 dBm. Fix: the fit stops at the third LO harmo
 condition number is 31. The same record then gives +15.7 dBm, and rectangular, Hann and
 Blackman-Harris weightings agree on both products within 1 dB.
 
+## Skew post refused crossings cut by the window
+
+The LO-path post paired every crossing of one phase with the nearest crossing of the other and
+failed when any pair lay more than a quarter period apart. A lo_p edge just inside the window
+whose lo_n partner fell just before it then had only a partner one period away, and some
+mismatch samples stopped with "the two phases are not complementary". Fix: only crossings with
+room for a partner on both sides are paired, and tests/test_lo_path.py starts a window between
+two partners.
+
 ## Balun phase error with the CS coupling taken from lo_in
 
 Coupling the common-source gate from lo_in put the phase lead of the input capacitor on one side
