@@ -31,7 +31,7 @@ buffer: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff results
+test: netlists pytest signoff results
 
 clean:
 	rm -rf build

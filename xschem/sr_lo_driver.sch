@@ -62,12 +62,12 @@ C {lab_pin.sym} -500 470 0 1 {name=l21 lab=tail_gate}
 C {lab_pin.sym} -500 530 0 1 {name=l22 lab=vss}
 T {tail gate filter} -460 490 0 0 0.2 0.2 {}
 T {LIMITER} 0 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -700 0 0 {name=RL1 W=1 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -700 0 0 {name=RL1 W=1 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -730 0 1 {name=l23 lab=vddlo}
 C {lab_pin.sym} 0 -670 0 1 {name=l24 lab=limit_n}
 C {lab_pin.sym} -20 -700 0 0 {name=l25 lab=vss}
-T {1 k: 1 V swing a side at tt} 40 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 -700 0 0 {name=RL2 W=1 L=2 model=res_high_po spiceprefix=X mult=1}
+T {L 3 holds swing at ss_cold} 40 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 250 -700 0 0 {name=RL2 W=1 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 -730 0 1 {name=l26 lab=vddlo}
 C {lab_pin.sym} 250 -670 0 1 {name=l27 lab=limit_p}
 C {lab_pin.sym} 230 -700 0 0 {name=l28 lab=vss}
@@ -89,23 +89,23 @@ C {lab_pin.sym} 270 -420 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 230 -450 0 0 {name=l35 lab=lo_bn}
 C {lab_pin.sym} 270 -450 0 1 {name=l36 lab=vss}
 T {AC COUPLING AND SLICE BIAS} 0 -250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=CC1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=CC1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -130 0 1 {name=l37 lab=slice_p}
 C {lab_pin.sym} 0 -70 0 1 {name=l38 lab=limit_p}
-T {130 f: 6x the slice load, bottom plate on the limiter} 40 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CC2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {200 f for the wider slicer} 40 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CC2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l39 lab=slice_n}
 C {lab_pin.sym} 250 -70 0 1 {name=l40 lab=limit_n}
 C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=RB1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 70 0 1 {name=l41 lab=trip}
 C {lab_pin.sym} 0 130 0 1 {name=l42 lab=slice_p}
 C {lab_pin.sym} -20 100 0 0 {name=l43 lab=vss}
-T {40 k from the trip replica, 6 ns with CC} 40 90 0 0 0.2 0.2 {}
+T {40 k from trip replica} 40 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 250 100 0 0 {name=RB2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 70 0 1 {name=l44 lab=trip}
 C {lab_pin.sym} 250 130 0 1 {name=l45 lab=slice_n}
 C {lab_pin.sym} 230 100 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MRP L=0.15 W=6.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MRP L=0.15 W=11.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l48 lab=vddlo}
 C {lab_pin.sym} -20 300 0 0 {name=l49 lab=trip}
 C {lab_pin.sym} 20 300 0 1 {name=l50 lab=vddlo}
 T {one finger of the first inverter, so its trip} 60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MRN L=0.15 W=3.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MRN L=0.15 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 250 370 0 1 {name=l55 lab=trip}
 C {lab_pin.sym} 250 430 0 1 {name=l56 lab=vss}
 T {trip decoupling} 290 390 0 0 0.2 0.2 {}
 T {CHAINS} 600 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -750 0 0 {name=MI1AP L=0.15 W=13.2 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -750 0 0 {name=MI1AP L=0.15 W=22.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -135,8 +135,8 @@ C {lab_pin.sym} 620 -720 0 1 {name=l57 lab=chain_p1}
 C {lab_pin.sym} 620 -780 0 1 {name=l58 lab=vddlo}
 C {lab_pin.sym} 580 -750 0 0 {name=l59 lab=slice_p}
 C {lab_pin.sym} 620 -750 0 1 {name=l60 lab=vddlo}
-T {N 6 u P 13.2 u: sized for trip mismatch, fingers as MRN and MRP} 660 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -610 0 0 {name=MI1AN L=0.15 W=6 nf=2 mult=1
+T {N 9 u P 22.5 u: P/N 2.5 for ss_cold edges} 660 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -610 0 0 {name=MI1AN L=0.15 W=9 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 620 -640 0 1 {name=l61 lab=chain_p1}
 C {lab_pin.sym} 620 -580 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 580 -610 0 0 {name=l63 lab=slice_p}
 C {lab_pin.sym} 620 -610 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MI1BP L=0.15 W=13.2 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MI1BP L=0.15 W=22.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 620 -370 0 1 {name=l65 lab=chain_n1}
 C {lab_pin.sym} 620 -430 0 1 {name=l66 lab=vddlo}
 C {lab_pin.sym} 580 -400 0 0 {name=l67 lab=slice_n}
 C {lab_pin.sym} 620 -400 0 1 {name=l68 lab=vddlo}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=MI1BN L=0.15 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=MI1BN L=0.15 W=9 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 620 -290 0 1 {name=l69 lab=chain_n1}
 C {lab_pin.sym} 620 -230 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 580 -260 0 0 {name=l71 lab=slice_n}
 C {lab_pin.sym} 620 -260 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -50 0 0 {name=MX1AP L=0.15 W=3.3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -50 0 0 {name=MX1AP L=0.15 W=5.625 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 620 -80 0 1 {name=l74 lab=vddlo}
 C {lab_pin.sym} 580 -50 0 0 {name=l75 lab=chain_p1}
 C {lab_pin.sym} 620 -50 0 1 {name=l76 lab=vddlo}
 T {quarter of the stage} 660 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 90 0 0 {name=MX1AN L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 90 0 0 {name=MX1AN L=0.15 W=2.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 620 60 0 1 {name=l77 lab=chain_n1}
 C {lab_pin.sym} 620 120 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 580 90 0 0 {name=l79 lab=chain_p1}
 C {lab_pin.sym} 620 90 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MX1BP L=0.15 W=3.3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MX1BP L=0.15 W=5.625 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 620 330 0 1 {name=l81 lab=chain_p1}
 C {lab_pin.sym} 620 270 0 1 {name=l82 lab=vddlo}
 C {lab_pin.sym} 580 300 0 0 {name=l83 lab=chain_n1}
 C {lab_pin.sym} 620 300 0 1 {name=l84 lab=vddlo}
-C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=MX1BN L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=MX1BN L=0.15 W=2.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1070 -720 0 1 {name=l89 lab=chain_p2}
 C {lab_pin.sym} 1070 -780 0 1 {name=l90 lab=vddlo}
 C {lab_pin.sym} 1030 -750 0 0 {name=l91 lab=chain_p1}
 C {lab_pin.sym} 1070 -750 0 1 {name=l92 lab=vddlo}
-T {N 12 u P 26.4 u: taper 2 to 3} 1110 -760 0 0 0.2 0.2 {}
+T {N 12 u P 26.4 u: taper 1.3 from slicer} 1110 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 -610 0 0 {name=MI2AN L=0.15 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
