@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l_M3_D lab=pg}
 C {lab_pin.sym} -20 0 0 0 {name=l_M3_G lab=pg}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M3_S lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=l_M3_B lab=vdda}
-T {lvt, 4 x 5 u: 100 u at tt, headroom at ss_cold} 45 -15 0 0 0.2 0.2 {}
+T {lvt 4 x 5 u, 100 u at tt} 45 -15 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M4 L=0.5 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,7 +38,7 @@ T {1:1 with M3} 345 -15 0 0 0.2 0.2 {}
 C {vsource.sym} 600 0 0 0 {name=Vprobe value=0}
 C {lab_pin.sym} 600 -30 0 1 {name=l_Vprobe_p lab=pg}
 C {lab_pin.sym} 600 30 0 1 {name=l_Vprobe_m lab=nb}
-T {iprobe: loop break for Tian injection} 645 -15 0 0 0.2 0.2 {}
+T {iprobe, loop break for Tian injection} 645 -15 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l_M1_D lab=ng}
 C {lab_pin.sym} -20 200 0 0 {name=l_M1_G lab=ng}
 C {lab_pin.sym} 20 230 0 1 {name=l_M1_S lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l_M1_B lab=vss}
-T {5 u finger: pair width bin; L 0.5 for lambda} 45 185 0 0 0.2 0.2 {}
+T {pair width bin, L 0.5 for lambda} 45 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M2 L=0.5 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=1 L=3 model=res_high_po 
 C {lab_pin.sym} 600 170 0 1 {name=l_R1_P lab=ns}
 C {lab_pin.sym} 600 230 0 1 {name=l_R1_M lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l_R1_B lab=vss}
-T {sets gm = 1/R: about 1.35 k} 645 185 0 0 0.2 0.2 {}
+T {1.35 k sets gm} 645 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MS1 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -73,7 +73,7 @@ C {lab_pin.sym} 20 430 0 1 {name=l_MS1_D lab=sn}
 C {lab_pin.sym} -20 400 0 0 {name=l_MS1_G lab=sn}
 C {lab_pin.sym} 20 370 0 1 {name=l_MS1_S lab=vdda}
 C {lab_pin.sym} 20 400 0 1 {name=l_MS1_B lab=vdda}
-T {long-L lvt pull-up: on down to ss_cold 1.62 V} 45 385 0 0 0.2 0.2 {}
+T {long-L lvt pull-up, on at ss_cold} 45 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MS2 L=1 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,7 +83,7 @@ C {lab_pin.sym} 320 370 0 1 {name=l_MS2_D lab=sn}
 C {lab_pin.sym} 280 400 0 0 {name=l_MS2_G lab=ng}
 C {lab_pin.sym} 320 430 0 1 {name=l_MS2_S lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l_MS2_B lab=vss}
-T {core-current sense, 10x MS1} 345 385 0 0 0.2 0.2 {}
+T {core current sense} 345 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MINJ L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -113,11 +113,11 @@ C {lab_pin.sym} 320 570 0 1 {name=l_M6_D lab=nbias}
 C {lab_pin.sym} 280 600 0 0 {name=l_M6_G lab=nbias}
 C {lab_pin.sym} 320 630 0 1 {name=l_M6_S lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l_M6_B lab=vss}
-T {nbias reference: 25 u unit} 345 585 0 0 0.2 0.2 {}
+T {nbias reference, 25 u unit} 345 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 1 {name=l_C1_c0 lab=nbias}
 C {lab_pin.sym} 600 630 0 1 {name=l_C1_c1 lab=vss}
-T {0.8 p: keeps LO off nbias} 645 585 0 0 0.2 0.2 {}
+T {0.8 p keeps LO off nbias} 645 585 0 0 0.2 0.2 {}
 C {capa.sym} 900 600 0 0 {name=cw_nbias value=20f}
 C {lab_pin.sym} 900 570 0 1 {name=l_cw_nbias_p lab=nbias}
 C {lab_pin.sym} 900 630 0 1 {name=l_cw_nbias_m lab=vss}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 20 830 0 1 {name=l_M7_D lab=vcg}
 C {lab_pin.sym} -20 800 0 0 {name=l_M7_G lab=pg}
 C {lab_pin.sym} 20 770 0 1 {name=l_M7_S lab=vdda}
 C {lab_pin.sym} 20 800 0 1 {name=l_M7_B lab=vdda}
-T {4 units: 100 u into the CG replica} 45 785 0 0 0.2 0.2 {}
+T {4 units, 100 u into CG replica} 45 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 800 0 0 {name=MRCG L=0.15 W=0.54 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,15 +144,15 @@ C {lab_pin.sym} 320 770 0 1 {name=l_MRCG_D lab=vcg}
 C {lab_pin.sym} 280 800 0 0 {name=l_MRCG_G lab=vcg}
 C {lab_pin.sym} 320 830 0 1 {name=l_MRCG_S lab=vcg_src}
 C {lab_pin.sym} 320 800 0 1 {name=l_MRCG_B lab=vss}
-T {one CG finger at 1/15 of 1.5 m} 345 785 0 0 0.2 0.2 {}
+T {one CG finger at 100 u} 345 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 600 800 0 0 {name=RRCG W=2 L=38.6 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 770 0 1 {name=l_RRCG_P lab=vcg_src}
 C {lab_pin.sym} 600 830 0 1 {name=l_RRCG_M lab=vss}
-T {15 x 62 ohm, same poly as the shunt} 645 785 0 0 0.2 0.2 {}
+T {15 x 62 ohm, same poly as shunt} 645 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 800 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 770 0 1 {name=l_C2_c0 lab=vcg}
 C {lab_pin.sym} 900 830 0 1 {name=l_C2_c1 lab=vss}
-T {0.2 p} 945 785 0 0 0.2 0.2 {}
+T {0.2 p decoupling} 945 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M8 L=0.5 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -162,7 +162,7 @@ C {lab_pin.sym} 20 1030 0 1 {name=l_M8_D lab=vcs}
 C {lab_pin.sym} -20 1000 0 0 {name=l_M8_G lab=pg}
 C {lab_pin.sym} 20 970 0 1 {name=l_M8_S lab=vdda}
 C {lab_pin.sym} 20 1000 0 1 {name=l_M8_B lab=vdda}
-T {4 units: 100 u into the CS replica} 45 985 0 0 0.2 0.2 {}
+T {4 units, 100 u into CS replica} 45 985 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MRCS L=0.15 W=0.66 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -172,11 +172,11 @@ C {lab_pin.sym} 320 970 0 1 {name=l_MRCS_D lab=vcs}
 C {lab_pin.sym} 280 1000 0 0 {name=l_MRCS_G lab=vcs}
 C {lab_pin.sym} 320 1030 0 1 {name=l_MRCS_S lab=vss}
 C {lab_pin.sym} 320 1000 0 1 {name=l_MRCS_B lab=vss}
-T {one CS finger at 1/15 of 1.5 m} 345 985 0 0 0.2 0.2 {}
+T {one CS finger at 100 u} 345 985 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 970 0 1 {name=l_C3_c0 lab=vcs}
 C {lab_pin.sym} 900 1030 0 1 {name=l_C3_c1 lab=vss}
-T {0.2 p} 945 985 0 0 0.2 0.2 {}
+T {0.2 p decoupling} 945 985 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M9 L=0.5 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -186,8 +186,8 @@ C {lab_pin.sym} 20 1230 0 1 {name=l_M9_D lab=vcm_if}
 C {lab_pin.sym} -20 1200 0 0 {name=l_M9_G lab=pg}
 C {lab_pin.sym} 20 1170 0 1 {name=l_M9_S lab=vdda}
 C {lab_pin.sym} 20 1200 0 1 {name=l_M9_B lab=vdda}
-T {8 units: 200 u, one pair finger's share} 45 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MRIF L=0.15 W=5 nf=1 mult=1
+T {200 u lifts tail headroom} 45 1185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MRIF L=0.2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -196,12 +196,12 @@ C {lab_pin.sym} 320 1170 0 1 {name=l_MRIF_D lab=vcm_if}
 C {lab_pin.sym} 280 1200 0 0 {name=l_MRIF_G lab=vcm_if}
 C {lab_pin.sym} 320 1230 0 1 {name=l_MRIF_S lab=rep1}
 C {lab_pin.sym} 320 1200 0 1 {name=l_MRIF_B lab=vss}
-T {one pair finger} 345 1185 0 0 0.2 0.2 {}
+T {one pair finger, L as the pair} 345 1185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RREP1 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1170 0 1 {name=l_RREP1_P lab=rep1}
 C {lab_pin.sym} 600 1230 0 1 {name=l_RREP1_M lab=rep2}
 C {lab_pin.sym} 580 1200 0 0 {name=l_RREP1_B lab=vss}
-T {five R_S units: 40 x R_S} 645 1185 0 0 0.2 0.2 {}
+T {five R_S units} 645 1185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=RREP2 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1170 0 1 {name=l_RREP2_P lab=rep2}
 C {lab_pin.sym} 900 1230 0 1 {name=l_RREP2_M lab=rep3}
@@ -222,4 +222,4 @@ C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RTAIL W=1 L=3.2 model=res_h
 C {lab_pin.sym} 2100 1170 0 1 {name=l_RTAIL_P lab=rep6}
 C {lab_pin.sym} 2100 1230 0 1 {name=l_RTAIL_M lab=vss}
 C {lab_pin.sym} 2080 1200 0 0 {name=l_RTAIL_B lab=vss}
-T {1.42 k: tail drop 0.28 V at tt} 2145 1185 0 0 0.2 0.2 {}
+T {1.42 k, tail drop 0.28 V at tt} 2145 1185 0 0 0.2 0.2 {}

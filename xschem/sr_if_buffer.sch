@@ -63,12 +63,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -300 0 0 {name=Cvcm model=cap_mim_m3_1 W=
 C {lab_pin.sym} -700 -330 0 1 {name=l31 lab=vcm_if}
 C {lab_pin.sym} -700 -270 0 1 {name=l32 lab=vss}
 T {vcm_if decoupling} -660 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=Rload_p W=5 L=1.61 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=Rload_p W=5 L=3.14 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 300 -630 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 300 -570 0 1 {name=l34 lab=if_n}
 C {lab_pin.sym} 280 -600 0 0 {name=l35 lab=vss}
-T {94 ohm: 0.45 V at 60% of 8 mA} 340 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -600 0 0 {name=Mbleed_p L=0.25 W=640 nf=128 mult=1
+T {141 ohm raises A_v} 340 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -600 0 0 {name=Mbleed_p L=0.35 W=780 nf=156 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -76,8 +76,8 @@ C {lab_pin.sym} 520 -570 0 1 {name=l36 lab=if_n}
 C {lab_pin.sym} 480 -600 0 0 {name=l37 lab=pbias}
 C {lab_pin.sym} 520 -630 0 1 {name=l38 lab=vdda}
 C {lab_pin.sym} 520 -600 0 1 {name=l39 lab=vdda}
-T {3.2 mA bleed, 32x diode} 560 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=Mpair_p L=0.15 W=200 nf=40 mult=1
+T {52x diode, 63% bleed} 560 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=Mpair_p L=0.2 W=270 nf=54 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 320 -330 0 1 {name=l40 lab=if_n}
 C {lab_pin.sym} 280 -300 0 0 {name=l41 lab=gate_p}
 C {lab_pin.sym} 320 -270 0 1 {name=l42 lab=src_p}
 C {lab_pin.sym} 320 -300 0 1 {name=l43 lab=vss}
-T {40 x 5 u: 64 mS at 8 mA} 360 -320 0 0 0.2 0.2 {}
+T {long L for rds} 360 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rdeg_p W=5 L=0.72 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 300 -30 0 1 {name=l44 lab=src_p}
 C {lab_pin.sym} 300 30 0 1 {name=l45 lab=tail}
@@ -94,11 +94,11 @@ T {16 ohm: gm R_S = 1} 340 -20 0 0 0.2 0.2 {}
 C {capa.sym} 700 -300 0 0 {name=cw_if_n value=20f}
 C {lab_pin.sym} 700 -330 0 1 {name=l47 lab=if_n}
 C {lab_pin.sym} 700 -270 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 -600 0 0 {name=Rload_n W=5 L=1.61 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 900 -600 0 0 {name=Rload_n W=5 L=3.14 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 900 -630 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 900 -570 0 1 {name=l50 lab=if_p}
 C {lab_pin.sym} 880 -600 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -600 0 0 {name=Mbleed_n L=0.25 W=640 nf=128 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -600 0 0 {name=Mbleed_n L=0.35 W=780 nf=156 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1120 -570 0 1 {name=l52 lab=if_p}
 C {lab_pin.sym} 1080 -600 0 0 {name=l53 lab=pbias}
 C {lab_pin.sym} 1120 -630 0 1 {name=l54 lab=vdda}
 C {lab_pin.sym} 1120 -600 0 1 {name=l55 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=Mpair_n L=0.15 W=200 nf=40 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=Mpair_n L=0.2 W=270 nf=54 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -142,7 +142,7 @@ C {lab_pin.sym} -720 500 0 0 {name=l72 lab=nbias}
 C {lab_pin.sym} -680 530 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} -680 500 0 1 {name=l74 lab=vss}
 T {4 x 25 uA units} -640 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 500 0 0 {name=Mpdiode L=0.25 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -400 500 0 0 {name=Mpdiode L=0.35 W=30 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -150,12 +150,12 @@ C {lab_pin.sym} -380 530 0 1 {name=l75 lab=pref}
 C {lab_pin.sym} -420 500 0 0 {name=l76 lab=pbias}
 C {lab_pin.sym} -380 470 0 1 {name=l77 lab=vdda}
 C {lab_pin.sym} -380 500 0 1 {name=l78 lab=vdda}
-T {bleed reference 100 uA} -340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -380 650 0 0 {name=Rpref W=1 L=17.3 model=res_high_po spiceprefix=X mult=1}
+T {L 0.35 cuts bleed gds} -340 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -380 650 0 0 {name=Rpref W=1 L=12.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -380 620 0 1 {name=l79 lab=pref}
 C {lab_pin.sym} -380 680 0 1 {name=l80 lab=pbias}
 C {lab_pin.sym} -400 650 0 0 {name=l81 lab=vss}
-T {6 k: diode Vsd near the bleed Vsd} -340 630 0 0 0.2 0.2 {}
+T {4.2 k keeps diode saturated} -340 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 800 0 0 {name=Cpbias model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 770 0 1 {name=l82 lab=vdda}
 C {lab_pin.sym} -400 830 0 1 {name=l83 lab=pbias}
