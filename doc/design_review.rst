@@ -60,15 +60,15 @@ and says whether that test exists in the project now.
      - serious
      - Own coupling capacitor and gate bias (vcs from a replica) for the common-source device,
        with gm_CS = gm_CG + gmb_CG.
-     - .op of both balun currents and the lo_bp and lo_bn balance at 745 MHz: run in the
-       block's own bench while designing (figures in doc/failures.md), not yet a project bench.
+     - lo_path prints both balun currents from its .op and the amplitude ratio and phase of
+       lo_bp against lo_bn at 745 MHz (exists).
    * - R7
      - The buffer sees the commutated RF with its sum tones near 1.63 GHz, so its cubic acts on
        the full amplitude and IM3 rises by 8 dB.
      - serious
      - Series-R shunt-C low-pass ahead of the gates, at least 12 dB down at 1.63 GHz.
-     - two_tone on the whole circuit (exists). Buffer-alone two-tone at 160 and 180 MHz: run
-       while designing the block, not yet a project bench.
+     - two_tone on the whole circuit (exists), and buffer_two_tone, the buffer alone with its
+       bias at 160 and 180 MHz, run by `make buffer` at the four corners (exists, not in CI).
    * - R8
      - At 8 mA, 64 mS and R_S 11 ohm the cascade is +12.1 dBm at tt and +10.2 dBm at ss_cold.
      - serious
@@ -79,8 +79,8 @@ and says whether that test exists in the project now.
        resistors the pair enters triode.
      - serious
      - Load drop 0.45 V at tt with 40% of each side's current from PMOS bleed sources.
-     - two_tone and function at every corner (exist). Crossings with the pair's Vds - Vdsat:
-       not run yet.
+     - two_tone and function at every corner (exist); two_tone prints the pair's least
+       Vds - Vdsat over the window as pair_headroom_v (exists). Crossings: not run yet.
    * - R10
      - Q 20 windings lose more than the 0.5 dB booked for the fixture.
      - moderate

@@ -29,17 +29,14 @@ def main(argv=None):
     parser.add_argument("--record", default="loop.data")
     args = parser.parse_args(argv)
     names = ["frequency", "vx_re", "vx_im", "vy_re", "vy_im", "ix_re", "ix_im"]
-    try:
+
+    def measure():
         table = waves.read_table(waves.run_folder() / args.record, names, min_rows=8)
         vx, vy, ix = (table[f"{n}_re"] + 1j * table[f"{n}_im"] for n in ("vx", "vy", "ix"))
         gain = loop_gain(vx, vy, ix)
-        waves.say("gain_margin_db", gain_margin_db(gain))
-        waves.say("loop_gain_dc", float(np.real(gain[0])))
-    except (waves.BadRecord, ValueError) as error:
-        print(f"spruce.bias_loop: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return {"gain_margin_db": gain_margin_db(gain), "loop_gain_dc": float(np.real(gain[0]))}
 
+    return waves.report("spruce.bias_loop", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -22,18 +22,16 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=30e-9)
     parser.add_argument("--stop", type=float, default=80e-9)
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         rf = args.rf if args.rf is not None else float(os.environ.get("SIGNOFF_F_RF", "nan"))
         if not rf > 0:
             raise ValueError("no RF frequency: give --rf or set SIGNOFF_F_RF")
         table = waves.read_table(waves.run_folder() / args.record, ["time", "vif"])
         part = waves.window(table, args.start, args.stop)
-        waves.say("gain_db", gain_db(part["time"], part["vif"], rf, rf - args.if_hz, args.source_dbm))
-    except (waves.BadRecord, ValueError, KeyError) as error:
-        print(f"spruce.function: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return {"gain_db": gain_db(part["time"], part["vif"], rf, rf - args.if_hz, args.source_dbm)}
 
+    return waves.report("spruce.function", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -112,18 +112,15 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=20e-9)
     parser.add_argument("--stop", type=float, default=40e-9)
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         table = waves.read_table(waves.run_folder() / args.record, ["time", "lop", "lon", "vif", "idd", "lobp", "lobn"])
         part = waves.window(table, args.start, args.stop)
         found = figures(part["time"], part["lop"], part["lon"], part["vif"], args.lo, part["idd"], args.lo_dbm)
         found["balun_ratio_db"], found["balun_phase_deg"] = balance(part["time"], part["lobp"], part["lobn"], args.lo)
-        for name, value in found.items():
-            waves.say(name, value)
-    except (waves.BadRecord, ValueError) as error:
-        print(f"spruce.lo_path: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return found
 
+    return waves.report("spruce.lo_path", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

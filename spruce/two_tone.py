@@ -40,7 +40,8 @@ def main(argv=None):
     parser.add_argument("--headroom", metavar="RECORD",
                         help="record of the IF pair's Vds - Vdsat (columns margin_p, margin_n), printed as its least value")
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         table = waves.read_table(waves.run_folder() / args.record, ["time", "vif", "vfix"])
         part = waves.window(table, args.start, args.stop)
         found = figures(part["time"], part["vif"], part["vfix"], args.f1, args.f2, args.lo, args.source_dbm)
@@ -48,13 +49,9 @@ def main(argv=None):
             margins = waves.window(waves.read_table(waves.run_folder() / args.headroom, ["time", "margin_p", "margin_n"]),
                                    args.start, args.stop)
             found["pair_headroom_v"] = min(float(margins[name].min()) for name in ("margin_p", "margin_n"))
-        for name, value in found.items():
-            waves.say(name, value)
-    except (waves.BadRecord, ValueError, KeyError) as error:
-        print(f"spruce.two_tone: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return found
 
+    return waves.report("spruce.two_tone", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

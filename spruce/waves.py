@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -59,6 +60,17 @@ def window(table, start, stop, scale="time"):
         raise BadRecord(f"the record covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
     keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
     return {name: column[keep] for name, column in table.items()}
+
+
+def report(program, measure):
+    """Run a post's measurement and print its figures; a bad record prints why and gives exit code 1."""
+    try:
+        for name, value in measure().items():
+            say(name, value)
+    except (BadRecord, ValueError, KeyError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def say(name, value):

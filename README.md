@@ -25,7 +25,30 @@ square wave at the switch gates, so the quad's linearity does not depend on LO p
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/spruce_ring.toml` of the schematics (no
+layout is extracted yet) at the four corners of the locked limits: tt (1.80 V, 27 C), ss_cold
+(1.62 V, -40 C, high passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
+passives). Isolation and skew hold in every one of eight fixed-seed mismatch samples at each
+corner.
+
+| Row | Limit | Worst, where | Range | Status |
+|---|---|---|---|---|
+| Input IP3 (two_tone) | at least +10 dBm | +11.19 dBm, ss_cold | +11.19 to +16.39 dBm | met |
+| Input IP3, stretch, tt | at least +15 dBm | +15.23 dBm | | met |
+| Transducer gain (two_tone) | at least -5 dB | -3.90 dB, ss_cold | -3.90 to -3.02 dB | met |
+| Conversion gain, 890 to 915 MHz (function) | at least -5 dB | -3.65 dB, ss_hot, 915 MHz | -3.65 to -2.83 dB | met |
+| LO-to-IF isolation (lo_path) | at least 35 dB | 77.0 dB, ff_hot sample 7 | 77.0 to 89.5 dB | met |
+| LO skew at the quad gates (lo_path) | at most 15 ps | 7.03 ps, ff_hot sample 2 | 0.68 to 7.03 ps | met |
+| Supply current, tt (lo_path) | at most 30 mA | 24.6 mA | | met |
+| Bias start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 0.9969, ss_cold, 10 ns | 0.9969 to 1.0001 | met |
+| Start-up leg current (startup) | at most 1% | 3.8e-6 %, ff_hot | | met |
+| Bias loop gain margin (bias_loop) | at least 2 dB | 4.33 dB, ff_hot | 4.33 to 5.00 dB | met |
+| Model against transistor gain | within 0.5 dB | | | model not built |
+
+The same run also printed, without a limit: a fixture loss of 0.61 dB; both LO phases within
+48 to 52% duty; 10 to 90% edges at the quad gates of 29 to 31 ps falling and 42 to 50 ps rising
+at tt and ff_hot, and up to 68 ps rising at ss_cold and ss_hot; and at least 0.39 V of Vds -
+Vdsat on the IF pair over the two-tone window (ff_hot). Both planted faults were caught.
 
 ## Ports
 

@@ -87,10 +87,29 @@ sits ahead of the coupling capacitor.
 
 ## IF buffer gain below its budget
 
-The buffer's A_v is 1.22 at tt against 1.55 booked, because the L = 0.15 um pair has an output
-resistance of about 250 ohm and its gmb adds 11% of degeneration. At ff_hot it falls to 1.09.
-The whole circuit then misses the gain row at ss_cold (-5.21 dB) and ff_hot (-5.96 dB) in the
-two-tone bench. Open: see signoff/pending.
+The first buffer's A_v was 1.22 at tt against 1.55 booked, because the L = 0.15 um pair had an
+output resistance of about 250 ohm and its gmb added 11% of degeneration. At ff_hot the bleed
+reference diode also fell into triode across its 6 kohm resistor, so the bleed took 67% of the
+pair current and sat 47 mV from triode. The whole circuit missed the gain row at ss_cold
+(-5.21 dB) and ff_hot (-5.96 dB) in `signoff sim ... two_tone`. Fix, the first of three recorded
+attempts: pair L 0.2 um with 54 fingers, R_L 141 ohm with 63% bleed at tt, bleed L 0.35 um,
+reference resistor 4.2 kohm, and the vcm_if replica at the pair's length. The same bench then
+gave -3.02 dB (tt), -3.94 dB (ss_cold), -3.89 dB (ss_hot) and -3.08 dB (ff_hot), with IIP3 of
++15.27, +11.35, +14.26 and +16.39 dBm. The other two attempts (R_S of 17 ohm, gate bias of
+3 kohm) cost IIP3 for the same gain.
+
+## Skew at ss_cold in the whole chain
+
+In the driver's own bench the worst of eight samples at ss_cold was 7.7 ps, but the whole
+circuit gave 3.6 to 23.0 ps there, two samples over the limit. With the real balun and the
+constant-gm bias at ss_cold the limiter swing fell to 0.66 V peak to peak (1.08 V at tt). The
+first inverters then sliced a small, slow sine, and their pull-up answered about 27 ps later than
+their pull-down. The limiter's common mode at twice the LO frequency added 10 to 15 ps at the
+slicer inputs. Fix, after thirteen recorded trials: limiter loads of 1.5 kohm, which hold the
+swing without more tail current (more current put the tail in triode at ff_hot), first inverters
+of N 9 um and P 22.5 um, their trip replica and cross-coupled pair scaled with them, and 200 fF
+coupling capacitors. `signoff sim ... lo_path` then gave 0.68 to 5.27 ps at ss_cold and at most
+7.03 ps over all 32 samples.
 
 ## Supply resonance of the LO driver
 
