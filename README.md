@@ -45,10 +45,30 @@ corner.
 | Bias loop gain margin (bias_loop) | at least 2 dB | 4.33 dB, ff_hot | 4.33 to 5.00 dB | met |
 | Model against transistor gain | within 0.5 dB | | | model not built |
 
-The same run also printed, without a limit: a fixture loss of 0.61 dB; both LO phases within
-48 to 52% duty; 10 to 90% edges at the quad gates of 29 to 31 ps falling and 42 to 50 ps rising
-at tt and ff_hot, and up to 68 ps rising at ss_cold and ss_hot; and at least 0.39 V of Vds -
-Vdsat on the IF pair over the two-tone window (ff_hot). Both planted faults were caught.
+The same run also printed these figures, which have no limit:
+- the RF fixture loses 0.61 dB, which the IIP3 figure takes off the source power
+- both LO phases stay within 47 to 54% duty
+- 10 to 90% edges at the quad gates fall in 29 to 43 ps at every corner and rise in 42 to 51 ps
+  at tt and ff_hot, but take up to 70 ps to rise at ss_cold and ss_hot
+- the IF pair keeps at least 0.39 V of Vds - Vdsat over the two-tone window (ff_hot)
+
+Both planted faults were caught in that run.
+
+`make buffer` runs the IF buffer alone with its bias, fed two tones at 160 and 180 MHz of
+-12.5 dBm each from 100 ohm a side, the quad's source impedance. No row uses this bench, so
+signoff run leaves it out. Its run on the schematics gave:
+
+| Corner | Gain from the source (dB) | IIP3 at the buffer input (dBm) | Least Vds - Vdsat of the pair (V) |
+|---|---|---|---|
+| tt | +2.12 | +11.77 | 0.50 |
+| ss_cold | +1.14 | +7.29 | 0.70 |
+| ss_hot | +1.32 | +10.65 | 0.37 |
+| ff_hot | +2.19 | +12.88 | 0.34 |
+
+Referred to the RF terminals through the 5.0 to 5.3 dB that the fixture, quad and low-pass lose
+in front of it, the buffer alone would give +12.3 dBm at ss_cold and +16.9 dBm at tt. The whole
+circuit reads 1.1 and 1.7 dB lower there, so the buffer sets the IIP3 and the sum tones near
+1.63 GHz cost little after the low-pass.
 
 ## Ports
 
