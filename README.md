@@ -65,10 +65,11 @@ signoff run leaves it out. Its run on the schematics gave:
 | ss_hot | +1.32 | +10.65 | 0.37 |
 | ff_hot | +2.19 | +12.88 | 0.34 |
 
-Referred to the RF terminals through the 5.0 to 5.3 dB that the fixture, quad and low-pass lose
-in front of it, the buffer alone would give +12.3 dBm at ss_cold and +16.9 dBm at tt. The whole
-circuit reads 1.1 and 1.7 dB lower there, so the buffer sets the IIP3 and the sum tones near
-1.63 GHz cost little after the low-pass.
+Referred to the RF terminals through the 4.4 to 4.5 dB that the quad, termination and low-pass
+lose in front of it (the chain's gain less the fixture loss, against the buffer's own gain), the
+buffer alone would give +11.7 dBm at ss_cold and +16.3 dBm at tt. The whole circuit reads 0.5
+and 1.1 dB lower there, so the buffer sets the IIP3 and the sum tones near 1.63 GHz cost little
+after the low-pass.
 
 ## Ports
 
