@@ -38,5 +38,6 @@ def main(argv=None):
 
     return waves.report("spruce.bias_loop", measure)
 
+
 if __name__ == "__main__":
     sys.exit(main())

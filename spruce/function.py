@@ -33,5 +33,6 @@ def main(argv=None):
 
     return waves.report("spruce.function", measure)
 
+
 if __name__ == "__main__":
     sys.exit(main())

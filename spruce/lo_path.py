@@ -122,5 +122,6 @@ def main(argv=None):
 
     return waves.report("spruce.lo_path", measure)
 
+
 if __name__ == "__main__":
     sys.exit(main())

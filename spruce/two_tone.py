@@ -53,5 +53,6 @@ def main(argv=None):
 
     return waves.report("spruce.two_tone", measure)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -21,8 +21,7 @@ def test_cell_is_kit_devices_and_wire_loads_only(cell):
     for words in elements(path):
         name = words[0].lower()
         if name.startswith("x"):
-            assert re.fullmatch(r"sky130_fd_pr__\w+", words[-1].split("=")[0]) or any(
-                re.fullmatch(r"sky130_fd_pr__\w+", word) for word in words), f"{cell}: {name} is not a kit device"
+            assert any(re.fullmatch(r"sky130_fd_pr__\w+", word) for word in words), f"{cell}: {name} is not a kit device"
         elif name.startswith("c"):
             assert name.startswith("cw_"), f"{cell}: {name} is an ideal capacitor that is not a wire load"
         elif name.startswith("v"):
