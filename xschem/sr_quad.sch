@@ -79,7 +79,7 @@ C {lab_pin.sym} 620 -580 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 580 -610 0 0 {name=l31 lab=lo_dn}
 C {lab_pin.sym} 620 -610 0 1 {name=l32 lab=vss}
 T {RING SWITCHES} -300 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=MS1 L=0.15 W=80 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=MS1 L=0.15 W=80 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -87,8 +87,8 @@ C {lab_pin.sym} -280 -280 0 1 {name=l33 lab=rf_p}
 C {lab_pin.sym} -280 -220 0 1 {name=l34 lab=if_qp}
 C {lab_pin.sym} -320 -250 0 0 {name=l35 lab=lo_p}
 C {lab_pin.sym} -280 -250 0 1 {name=l36 lab=vss}
-T {W 80 u: R_on 6 ohm at tt} -240 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MS2 L=0.15 W=80 nf=16 mult=1
+T {W 80 u: R_on 6 ohm at tt, 2.5 u fingers for gate RC} -240 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MS2 L=0.15 W=80 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 20 -280 0 1 {name=l37 lab=rf_n}
 C {lab_pin.sym} 20 -220 0 1 {name=l38 lab=if_qn}
 C {lab_pin.sym} -20 -250 0 0 {name=l39 lab=lo_p}
 C {lab_pin.sym} 20 -250 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MS3 L=0.15 W=80 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MS3 L=0.15 W=80 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 320 -280 0 1 {name=l41 lab=rf_p}
 C {lab_pin.sym} 320 -220 0 1 {name=l42 lab=if_qn}
 C {lab_pin.sym} 280 -250 0 0 {name=l43 lab=lo_n}
 C {lab_pin.sym} 320 -250 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=MS4 L=0.15 W=80 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=MS4 L=0.15 W=80 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 620 -280 0 1 {name=l45 lab=rf_n}
 C {lab_pin.sym} 620 -220 0 1 {name=l46 lab=if_qp}
 C {lab_pin.sym} 580 -250 0 0 {name=l47 lab=lo_n}
 C {lab_pin.sym} 620 -250 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=MD1 L=0.15 W=10 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=MD1 L=0.15 W=5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -121,7 +121,7 @@ C {lab_pin.sym} -280 30 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} -320 0 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} -280 0 0 1 {name=l52 lab=vss}
 T {row end dummies, two switch fingers} -240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD2 L=0.15 W=10 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD2 L=0.15 W=5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
