@@ -4,6 +4,8 @@
 .param f_lo = {f_rf - 170e6} lo_dbm = 0
 .param rf_emf = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))}
 
+* vddlo is its own pin, set apart from vdda at the split-supply crossings
+.param vdd_lo = {vdd}
 .include harness.inc
 
 * RF SOURCE AND FIXTURE

@@ -8,7 +8,7 @@
 vsup_a sup_a 0 dc {vdd} pwl(0 {supply_start} {ramp} {vdd})
 lsup_a sup_a sup_a1 1n
 rsup_a sup_a1 vdda 0.5
-vsup_lo sup_lo 0 dc {vdd} pwl(0 {supply_start} {ramp} {vdd})
+vsup_lo sup_lo 0 dc {vdd_lo} pwl(0 {supply_start * vdd_lo / vdd} {ramp} {vdd_lo})
 lsup_lo sup_lo sup_lo1 1n
 rsup_lo sup_lo1 vddlo 0.5
 lgnd vss 0 0.2n

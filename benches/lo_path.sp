@@ -2,6 +2,8 @@
 
 .param f_lo = 745e6 lo_dbm = 0
 
+* vddlo is its own pin, set apart from vdda at the split-supply crossings
+.param vdd_lo = {vdd}
 .include harness.inc
 .include rf_idle.inc
 

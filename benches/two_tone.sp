@@ -3,6 +3,8 @@
 .param f_lo = 730e6 lo_dbm = 0
 .param f_rf1 = 890e6 f_rf2 = 910e6 rf_dbm = -10
 
+* vddlo is its own pin, set apart from vdda at the split-supply crossings
+.param vdd_lo = {vdd}
 .include harness.inc
 .include two_tone_stimulus.inc
 
