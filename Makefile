@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff results pytest buffer clean
+.PHONY: all netlists test signoff results pytest buffer crossings skew30 clean
 
 all: netlists signoff results
 
@@ -27,6 +27,33 @@ results:
 # the IF buffer alone at every corner, for its own intercept beside the chain's
 buffer: netlists
 	signoff sim signoff/spruce_ring.toml buffer_two_tone --corner tt,ss_cold,ss_hot,ff_hot
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
+CROSSINGS_CONFIG := signoff/crossings/spruce_ring_crossings.toml
+CROSSINGS := ff_cold_high,ff_cold_high_low_vdd,ss_cold_low,ff_hot_low_vdd,ss_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,split_a_high,split_lo_high
+CROSSINGS_OUT := build/crossings
+JOBS ?= 8
+SKEW_CORNER ?= ss_cold
+CROSS_SIM = signoff sim $(CROSSINGS_CONFIG) -j $(JOBS)
+
+# a bench that misses a row still leaves its runs, so every step runs and the table shows the miss
+crossings: netlists
+	@mkdir -p $(CROSSINGS_OUT)
+	-$(CROSS_SIM) two_tone --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/two_tone
+	-$(CROSS_SIM) lo_path --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/lo_path
+	-$(CROSS_SIM) function --corner $(CROSSINGS) --at f_rf=902.5e6 --out $(CROSSINGS_OUT)/function
+	-$(CROSS_SIM) startup --corner $(CROSSINGS) --at ramp=10n,10u --out $(CROSSINGS_OUT)/startup
+	-$(CROSS_SIM) buffer_two_tone --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/buffer_two_tone
+	-$(CROSS_SIM) lo_path two_tone --corner ss_cold,ff_hot --at lo_dbm=-3 --out $(CROSSINGS_OUT)/lo_minus_3dbm
+	-$(CROSS_SIM) lo_path two_tone --corner ss_cold,ff_hot --at lo_dbm=3 --out $(CROSSINGS_OUT)/lo_plus_3dbm
+	$(PYTHON) -m spruce.crossings $(CROSSINGS_OUT) --bench two_tone --bench lo_path --bench function --bench startup \
+		--bench buffer_two_tone --bench lo_path=lo_minus_3dbm --bench two_tone=lo_minus_3dbm \
+		--bench lo_path=lo_plus_3dbm --bench two_tone=lo_plus_3dbm > $(CROSSINGS_OUT)/tables.md
+	@echo "tables in $(CROSSINGS_OUT)/tables.md"
+
+# the 30-sample skew run at the corner or crossing with the largest worst sample of eight
+skew30: netlists
+	$(CROSS_SIM) lo_path --corner $(SKEW_CORNER) --samples 30 --out $(CROSSINGS_OUT)/skew30
 
 pytest:
 	$(PYTHON) -m pytest -q tests
