@@ -2,10 +2,11 @@ CELLS := sr_bias sr_lo_balun sr_lo_driver sr_quad sr_if_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff results pytest buffer clean
+.PHONY: all netlists layout picture test signoff results pytest buffer clean
 
 all: netlists signoff results
 
@@ -17,7 +18,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o $(@D) $<
 	@test -s $@
 
-signoff: netlists
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sr_quad.tcl </dev/null
+	@test -s build/layout/sr_quad.mag
+
+# from the GDS that signoff extract writes
+picture:
+	signoff extract signoff/sr_quad.toml
+	$(PYTHON_EXE) layout/picture.py build/extracted/sr_quad.gds doc/sr_quad.png
+
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # the specification table of the last run, as signoff wrote it

@@ -129,10 +129,3 @@ C {lab_pin.sym} 20 -30 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 20 30 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l56 lab=vss}
-T {WIRE LOADS} 400 -50 0 0 0.3 0.3 {}
-C {capa.sym} 400 50 0 0 {name=cw_lo_p value=30f}
-C {lab_pin.sym} 400 20 0 1 {name=l57 lab=lo_p}
-C {lab_pin.sym} 400 80 0 1 {name=l58 lab=vss}
-C {capa.sym} 550 50 0 0 {name=cw_lo_n value=30f}
-C {lab_pin.sym} 550 20 0 1 {name=l59 lab=lo_n}
-C {lab_pin.sym} 550 80 0 1 {name=l60 lab=vss}
