@@ -12,17 +12,18 @@ set inv_n_nf 9
 # Gate RC of one 2.5 um finger contacted at one end: poly at 48 ohm/sq over
 # 17 squares is 800 ohm, R/3 = 270 ohm distributed, and with about 4.5 fF of
 # gate and overlap capacitance the time constant is 1.2 ps. The li bar in
-# front of the fingers (12 ohm/sq, 1 um tall, a landing every 0.96 um) adds
+# front of the fingers (12 ohm/sq, 1 um tall, a landing every 1.92 um) adds
 # under 0.1 ps.
-# Gate straps: metal 2, 0.6 um wide and 70 um long, 15 ohm end to end. The
-# straps on the inverter side are driven at four points each, 3 ohm apart at
-# most. The far straps are fed from both ends through the joins and carry the
-# top-contacted half of the gates, about 100 fF, so RC/8 = 0.2 ps at their
-# centre.
+# Gate straps: metal 2, 0.6 um wide, 0.21 ohm/um. The straps on the inverter
+# side are driven at four points each. The far straps are fed through the
+# joins at both ends and carry the top-contacted half of the gates, 32
+# fingers or about 140 fF: 15 ohm end to end gives RC/8 = 0.3 ps at their
+# centre, and the 13 um (lo_p) or 20 um (lo_n) from the outer drive point to
+# the join adds 0.4 or 0.6 ps.
 # Signal straps: metal 3 at 0.047 ohm/sq, 3 um wide and 65 um long, 1.0 ohm
 # end to end and 0.5 ohm from the pin at the centre to either end, the same
 # for both nets of a port. Each source or drain column adds metal 1 in series
-# with its own two fingers (0.3 um wide for 3.45 um, then 0.6 um wide): 1.6
+# with its own two fingers (0.3 um wide for 3.6 um, then 0.6 um wide): 1.6
 # ohm to the near strap and 2.3 ohm to the far one, about 1% of the 190 ohm
 # of two fingers, or 0.09 and 0.13 ohm for a whole switch terminal.
 
@@ -146,11 +147,11 @@ set mcon_near 0.85
 set land_near 0.79
 set inner_lo 1.25                       ;# gate straps, metal 2
 set inner_hi 1.85
-set outer_lo 2.15
-set outer_hi 2.75
-set wide_from 3.45                      ;# columns widen past the landings and jumpers
-set ring_lo 3.0
-set ring_hi 3.41
+set outer_lo 2.3
+set outer_hi 2.9
+set wide_from 3.6                      ;# columns widen past the landings and jumpers
+set ring_lo 3.05
+set ring_hi 3.46
 set near_lo 3.6                         ;# signal straps, metal 3
 set near_hi 6.6
 set far_lo 6.9
@@ -184,14 +185,14 @@ set inverters [list \
     INB $x_inv_n lo_n lo_dn \
     IPB $x_inv_p lo_p lo_dp]
 
-# the drive wires land on even switch columns inside a half, in place of a landing
+# the drive wires land on even switch columns between the landings
 set drive_points {}
 foreach {name x phase input} $inverters {
     foreach offset {-1.2 1.2} {
         set target [expr {$x + $offset}]
         set best ""
         foreach {half xh gate drain source} $halves {
-            for {set k 2} {$k <= $switch_nf - 2} {incr k 2} {
+            for {set k 4} {$k <= $switch_nf - 2} {incr k 4} {
                 set xc [column $xh $switch_nf $k]
                 if {$best eq "" || abs($xc - $target) < abs($best - $target)} {set best $xc}
             }
@@ -199,13 +200,6 @@ foreach {name x phase input} $inverters {
         lappend drive_points $best $phase
     }
 }
-proc is_drive {x} {
-    foreach {xd phase} $::drive_points {
-        if {abs($xd - $x) < 0.01} {return 1}
-    }
-    return 0
-}
-
 # GATE CONNECTIONS
 foreach {name xh gate drain source} $halves {
     foreach side {1 -1} {
@@ -215,28 +209,29 @@ foreach {name xh gate drain source} $halves {
             set bar_left [expr {min($first_pad, [column $xh $switch_nf 1] - 0.2)}]
             set bar_right [expr {max($last_pad, [column $xh $switch_nf [expr {$switch_nf - 1}]] + 0.2)}]
             set landings {}
-            for {set k 1} {$k < $switch_nf} {incr k 2} {lappend landings $k}
+            for {set k 3} {$k < $switch_nf} {incr k 4} {lappend landings $k}
         } else {
             set first_pad [expr {[column $xh $switch_nf 0] + $pitch / 2.0 - 0.165}]
             set last_pad [expr {[column $xh $switch_nf [expr {$switch_nf - 1}]] - $pitch / 2.0 + 0.165}]
             set bar_left [expr {min($first_pad, [column $xh $switch_nf 2] - 0.2)}]
             set bar_right [expr {max($last_pad, [column $xh $switch_nf [expr {$switch_nf - 2}]] + 0.2)}]
             set landings {}
-            for {set k 2} {$k <= $switch_nf - 2} {incr k 2} {lappend landings $k}
+            for {set k 2} {$k <= $switch_nf - 2} {incr k 4} {lappend landings $k}
         }
         lassign [span $side $bar_near $bar_far] y1 y2
         rect li $bar_left $y1 $bar_right $y2
         if {$gate eq $inner_net($side)} {
             set strap_mid [expr {($inner_lo + $inner_hi) / 2.0}]
+            set land_far $inner_hi
         } else {
             set strap_mid [expr {($outer_lo + $outer_hi) / 2.0}]
+            set land_far $outer_hi
         }
         foreach k $landings {
             set x [column $xh $switch_nf $k]
-            if {$side == -1 && [is_drive $x]} continue
             lassign [span $side $mcon_near [expr {$mcon_near + 0.17}]] y1 y2
             mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-            lassign [span $side $land_near $outer_hi] y1 y2
+            lassign [span $side $land_near $land_far] y1 y2
             rect m1 [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
             lassign [span $side [expr {$strap_mid - 0.13}] [expr {$strap_mid + 0.13}]] y1 y2
             via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
