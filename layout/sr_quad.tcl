@@ -109,7 +109,9 @@ load sr_quad_build
 set h [expr {$switch_finger / 2.0}]
 
 # SWITCH ROW
-# A and B take lo_p, C and D lo_n; each switch has its centroid at x = 0
+# A and B take lo_p, C and D lo_n; each switch has its centroid at x = 0.
+# Neighbours on one RF net share their end drain column, so the row is three
+# islands of diffusion: A1 C1, B1 D1 D2 B2 and C2 A2.
 set half_span [expr {$switch_nf * $pitch}]
 set x_d1 [expr {$half_span / 2.0}]
 set x_b1 [expr {$x_d1 + $half_span}]
