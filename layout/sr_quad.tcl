@@ -3,10 +3,10 @@ set length 0.15
 set switch_finger 2.5                   ;# W 80 as 32 fingers a switch
 set switch_nf 16                        ;# one half of a switch
 set dummy_nf 2
-set inv_p_w 80.0                        ;# last stage, one half of a phase
-set inv_p_nf 10
-set inv_n_w 36.0
-set inv_n_nf 9
+set inv_p_w 100.0                       ;# last stage, one half of a phase
+set inv_p_nf 20
+set inv_n_w 45.0
+set inv_n_nf 10
 
 # HAND ESTIMATES
 # Gate RC of one 2.5 um finger contacted at one end: poly at 48 ohm/sq over
@@ -18,8 +18,8 @@ set inv_n_nf 9
 # side are driven at four points each. The far straps are fed through the
 # joins at both ends and carry the top-contacted half of the gates, 32
 # fingers or about 140 fF: 15 ohm end to end gives RC/8 = 0.3 ps at their
-# centre, and the 13 um (lo_p) or 20 um (lo_n) from the outer drive point to
-# the join adds 0.4 or 0.6 ps.
+# centre, and the 11 um (lo_p) or 23 um (lo_n) from the outer drive point to
+# the join adds 0.3 or 0.7 ps.
 # Signal straps: metal 3 at 0.047 ohm/sq, 3 um wide and 65 um long, 1.0 ohm
 # end to end and 0.5 ohm from the pin at the centre to either end, the same
 # for both nets of a port. Each source or drain column adds metal 1 in series
@@ -179,8 +179,11 @@ proc span {side a b} {
 
 # INVERTER PLACES
 # lo_n halves inside, lo_p halves outside, mirrored about x = 0
-set x_inv_n 13.5
-set x_inv_p 20.5
+set inv_half [expr {max($inv_p_nf, $inv_n_nf) * $pitch / 2.0}]
+set inv_left [expr {$inv_half + 0.8}]
+set inv_right [expr {max($inv_half + 0.3, $inv_n_nf * $pitch / 2.0 + 1.14)}]
+set x_inv_n 10.0
+set x_inv_p [expr {$x_inv_n + $inv_left + $inv_right + 0.6}]
 set inverters [list \
     IPA [expr {-$x_inv_p}] lo_p lo_dp \
     INA [expr {-$x_inv_n}] lo_n lo_dn \
@@ -331,8 +334,8 @@ foreach x [list [expr {-$ring_out}] $ring_in] {
     rect m1 [expr {$x + 0.055}] [expr {$tap_lo + 0.2}] [expr {$x + 0.355}] [expr {-$h - $ring_lo}]
 }
 
-set cell_left [expr {-$x_inv_p - 4.0}]
-set cell_right [expr {$x_inv_p + 4.0}]
+set cell_left [expr {-$x_inv_p - $inv_left - 0.8}]
+set cell_right [expr {$x_inv_p + $inv_right + 0.8}]
 rect nwell $cell_left [expr {$ntap_lo - 0.4}] $cell_right [expr {$y_p + $hp + 0.5}]
 tap_strip nsd nsc [expr {$cell_left + 0.4}] $ntap_lo [expr {$cell_right - 0.4}] $ntap_hi 1
 
@@ -343,12 +346,13 @@ foreach {name x phase input} $inverters {
     set n_right [expr {[column $x $inv_n_nf $inv_n_nf] + 0.1}]
     set p_left [expr {[column $x $inv_p_nf 0] - 0.1}]
     set p_right [expr {[column $x $inv_p_nf $inv_p_nf] + 0.1}]
-    set strap_x [expr {$x - 3.0}]
+    set strap_x [expr {$x - $inv_half - 0.6}]
+    set riser [expr {$n_right + 0.54}]
 
     # gates: four metal 1 bars and a side strap to the input bus
     foreach {yc hw} [list $y_n $hn $y_p $hp] {
-        rect m1 [expr {$strap_x - 0.2}] [expr {$yc + $hw + 0.16}] [expr {$x + 2.7}] [expr {$yc + $hw + 0.6}]
-        rect m1 [expr {$strap_x - 0.2}] [expr {$yc - $hw - 0.6}] [expr {$x + 2.7}] [expr {$yc - $hw - 0.16}]
+        rect m1 [expr {$strap_x - 0.2}] [expr {$yc + $hw + 0.16}] [expr {$x + $inv_half + 0.3}] [expr {$yc + $hw + 0.6}]
+        rect m1 [expr {$strap_x - 0.2}] [expr {$yc - $hw - 0.6}] [expr {$x + $inv_half + 0.3}] [expr {$yc - $hw - 0.16}]
     }
     rect m1 [expr {$strap_x - 0.2}] [expr {$y_p - $hp - 0.6}] [expr {$strap_x + 0.2}] [expr {$y_n + $hn + 0.6}]
     set bus_hi [expr {$input eq "lo_dp" ? $bus_p_hi : $bus_n_hi}]
@@ -378,9 +382,9 @@ foreach {name x phase input} $inverters {
     via1 [expr {$p_left + 0.1}] [expr {$ntap_lo + 0.17}] [expr {$p_right - 0.1}] [expr {$ntap_hi - 0.17}]
 
     # vss from the NMOS bar up the side to the tap row
-    rect m2 $n_right [expr {$y_n - $hn}] [expr {$x + 3.3}] [expr {$y_n - 0.1}]
-    rect m2 [expr {$x + 2.8}] [expr {$y_n - $hn}] [expr {$x + 3.3}] $tap_hi
-    via1 [expr {$x + 2.92}] [expr {$tap_lo + 0.17}] [expr {$x + 3.18}] [expr {$tap_hi - 0.17}]
+    rect m2 $n_right [expr {$y_n - $hn}] [expr {$riser + 0.5}] [expr {$y_n - 0.1}]
+    rect m2 $riser [expr {$y_n - $hn}] [expr {$riser + 0.5}] $tap_hi
+    via1 [expr {$riser + 0.12}] [expr {$tap_lo + 0.17}] [expr {$riser + 0.38}] [expr {$tap_hi - 0.17}]
 
     # PMOS output up to the NMOS output on metal 3
     rect m3 [expr {$x - 1.05}] [expr {$y_p + 0.35}] [expr {$x + 1.05}] [expr {$y_n + $hn - 0.2}]
@@ -389,8 +393,8 @@ foreach {name x phase input} $inverters {
 }
 
 # input buses between the NMOS and PMOS rows
-set bus_left [expr {-$x_inv_p - 3.4}]
-set bus_right [expr {$x_inv_p - 3.0 + 0.4}]
+set bus_left [expr {-$x_inv_p - $inv_half - 1.0}]
+set bus_right [expr {$x_inv_p - $inv_half - 0.2}]
 rect m2 $bus_left [expr {$bus_p_hi - 0.5}] $bus_right $bus_p_hi
 rect m2 $bus_left [expr {$bus_n_hi - 0.5}] $bus_right $bus_n_hi
 
