@@ -143,6 +143,7 @@ foreach x [list [expr {-$x_dummy}] $x_dummy] {
 }
 
 # VERTICAL PLAN
+# offsets from the edge of the switch diffusion, the same above and below
 set bar_near 0.19                       ;# li bar in front of the poly contacts
 set bar_far 1.19
 set mcon_near 0.85
@@ -151,7 +152,7 @@ set inner_lo 1.25                       ;# gate straps, metal 2
 set inner_hi 1.85
 set outer_lo 2.3
 set outer_hi 2.9
-set wide_from 3.6                      ;# columns widen past the landings and jumpers
+set wide_from 3.6                       ;# columns widen past the landings and jumpers
 set ring_lo 3.05
 set ring_hi 3.46
 set near_lo 3.6                         ;# signal straps, metal 3
@@ -205,6 +206,7 @@ foreach {name x phase input} $inverters {
         lappend drive_points $best $phase
     }
 }
+
 # GATE CONNECTIONS
 foreach {name xh gate drain source} $halves {
     foreach side {1 -1} {
