@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout picture test signoff results pytest buffer crossings skew30 clean
+.PHONY: all netlists layout extract picture test signoff results pytest buffer crossings skew30 clean
 
 all: netlists signoff results
 
@@ -22,12 +22,16 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sr_quad.tcl </dev/null
 	@test -s build/layout/sr_quad.mag
 
-# from the GDS that signoff extract writes
-picture:
+# Magic's netlist, with each device's fingers joined for the whole circuit's runs
+extract: netlists layout
 	signoff extract signoff/sr_quad.toml
+	$(PYTHON) -m spruce.merge_fingers build/extracted/sr_quad.spice build/extracted/sr_quad_merged.spice
+
+# from the GDS that signoff extract writes
+picture: extract
 	$(PYTHON_EXE) layout/picture.py build/extracted/sr_quad.gds doc/sr_quad.png
 
-signoff: netlists layout
+signoff: netlists layout extract
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # the specification table of the last run, as signoff wrote it
