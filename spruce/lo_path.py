@@ -1,4 +1,4 @@
-"""Post of the LO-path bench: skew, duty cycle and edges at the quad gates, and LO power in the IF load."""
+"""Post of the LO-path bench: skew, duty cycle, edges and extremes at the quad gates, and LO power in the IF load."""
 
 import argparse
 import sys
@@ -42,16 +42,25 @@ def swing(volts):
 
 
 def edge_time(time, volts, rising):
-    """Mean 10 to 90% time of the edges in one direction."""
+    """Mean 10 to 90% time of the edges in one direction.
+
+    A plateau that wobbles across the 90% level (supply dips, the input edge kicking through the gate-drain
+    capacitance) crosses it more than once, so each edge runs from the last crossing of its start level to
+    the first crossing of its end level.
+    """
     low, high = swing(volts)
     first = crossings(time, volts, low + 0.1 * (high - low), rising)
     second = crossings(time, volts, low + 0.9 * (high - low), rising)
     if not rising:
         first, second = second, first
-    spans = [later[0] - t for t in first if len(later := second[second > t])]
+    spans = {}
+    for end in second:
+        starts = first[first < end]
+        if len(starts) and (starts[-1] not in spans or end < spans[starts[-1]]):
+            spans[starts[-1]] = end
     if not spans:
         raise ValueError("no whole edge in the window")
-    return float(np.mean(spans))
+    return float(np.mean([end - start for start, end in spans.items()]))
 
 
 def duty(time, volts):
@@ -101,6 +110,8 @@ def figures(time, lo_p, lo_n, if_volts, frequency, supply_amps=None, lo_dbm=0.0,
         "rise_n_ps": 1e12 * edge_time(time, lo_n, True),
         "fall_n_ps": 1e12 * edge_time(time, lo_n, False),
         "isolation_db": lo_dbm - tones.dbm(amplitudes[frequency], if_ohms),
+        "lo_gate_max_v": float(max(lo_p.max(), lo_n.max())),
+        "lo_gate_min_v": float(min(lo_p.min(), lo_n.min())),
     }
 
 

@@ -95,3 +95,28 @@ def test_post_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch):
                                             "idd": 0 * TIME + 0.02, "lobp": lo_p, "lobn": lo_n})
     (tmp_path / "lo_path.data").write_text((tmp_path / "lo_path.data").read_text().replace("e-08", "e-0x", 3))
     assert lo_path.main([]) == 1
+
+
+def test_gate_extremes_are_taken_over_both_phases_in_either_order():
+    feed = tone_sum(TIME, [(LO, -40, 200, 0.0)])
+    high_p = square(TIME, 0.1e-9, 0.1e-9 + PERIOD / 2, 50e-12, low=-0.02, high=2.06)
+    low_n = square(TIME, 0.1e-9 + PERIOD / 2, 0.1e-9, 50e-12, low=-0.11, high=1.80)
+    found = lo_path.figures(TIME, high_p, low_n, feed, LO)
+    assert found["lo_gate_max_v"] == pytest.approx(2.06, abs=1e-6)
+    assert found["lo_gate_min_v"] == pytest.approx(-0.11, abs=1e-6)
+    low_p = square(TIME, 0.1e-9, 0.1e-9 + PERIOD / 2, 50e-12, low=-0.11, high=1.80)
+    high_n = square(TIME, 0.1e-9 + PERIOD / 2, 0.1e-9, 50e-12, low=-0.02, high=2.06)
+    found = lo_path.figures(TIME, low_p, high_n, feed, LO)
+    assert found["lo_gate_max_v"] == pytest.approx(2.06, abs=1e-6)
+    assert found["lo_gate_min_v"] == pytest.approx(-0.11, abs=1e-6)
+
+
+def test_a_plateau_dipping_under_the_90_percent_level_keeps_the_edge_times():
+    lo_p, _ = phases(0, 0, edge=50e-12)
+    # a 30 ps dip to 85% of the swing in the middle of every high half
+    phase = (TIME - 0.1e-9 - PERIOD / 4) % PERIOD
+    dip = np.where(phase < 30e-12, 0.15 * 1.8 * np.sin(np.pi * phase / 30e-12), 0.0)
+    wobbly = lo_p - dip
+    assert lo_path.edge_time(TIME, wobbly, True) == pytest.approx(40e-12, abs=1.5e-12)
+    assert lo_path.edge_time(TIME, wobbly, False) == pytest.approx(40e-12, abs=1.5e-12)
+    assert lo_path.edge_time(TIME, lo_p, False) == pytest.approx(40e-12, abs=1.5e-12)
