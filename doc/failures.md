@@ -121,3 +121,76 @@ LO. Fix: about 31 pF of the decoupling sits behind 5 ohm of poly, which damps th
 A narrow differential limiter pair put its tail in triode at ss and gave 27 ps of skew, and
 first inverters of N 3 um gave 16.7 ps in the worst of eight samples at ss_cold. Fix: a limiter
 pair of 30 um and first inverters of N 6 um, which gave 7.7 ps in the driver's own bench.
+
+## Slow rising edges at the quad gates
+
+The last LO stage (P 160 um, N 72 um a phase) gave 10 to 90% rising edges of up to 75.0 ps at
+ss_cold_low against 38 to 42 ps falling. Setting the vddlo bond wire to 1 pH did not help
+(65.3 ps at ss_cold), so the package was not the cause. The input edge couples through the last
+stage's gate-drain capacitance and pushes the gate 0.1 V beyond either rail, and those overshoots
+widen the 10 to 90% span. Widening the last stage alone, or only the driver's stage-3 N, moved
+the nominal skew by 10 to 20 ps. Fix, after fourteen recorded attempts: last stage P 200 um and
+N 90 um a phase (halves of 100 um in 5 um fingers and 45 um in 4.5 um fingers), driver stage 3
+P 82 um and N 37 um with its cross-coupled pair at a quarter, and about 80 pF of undamped
+decoupling on vddlo. On the schematic, `signoff sim ... lo_path --samples 0` then gave rising
+edges of at most 56.6 ps at every locked corner and crossing. With eight samples the rise reached
+58.7 ps at ss_cold_low, and the worst skew was 4.21 ps at the locked corners and 5.27 ps at the
+crossings. With the decoupling back at 20 pF the rise was 97.5 ps at ss_cold_low.
+
+## False edge times from a wobbling plateau
+
+The LO-path post paired each start-level crossing with the next end-level crossing. A gate
+plateau that dipped under the 90% level then gave falling edges of 320 to 360 ps. Fix: each edge
+runs from the last start-level crossing to the first end-level crossing, and
+tests/test_lo_path.py checks a dipping plateau.
+
+## LO gate voltage above the model range
+
+lo_path prints the extremes of lo_p and lo_n. On the schematic they reach 2.055 V at ff_hot and
+2.070 V at ff_cold_high and split_lo_high (vddlo 1.98 V), and -0.123 V at ff_cold_high in a
+mismatch sample, with the RF idle. The overshoot is mostly the input edge coupling through the
+last stage's gate-drain capacitance, since the peak stayed near 1.74 V on a 1.62 V supply with the
+bond wire at 1 pH. The SkyWater SKY130 PDK documentation (Device Details, 1.8V NMOS FET, Spice
+Model Information) gives VGS 0 to 1.95 V as the range where the models are valid. This is still
+open and listed in signoff/pending.
+
+## Quad conversion gain below its budget
+
+The quad-alone bench (signoff/sr_quad.toml) measured -5.14 dB at tt, -4.88 dB at ss_hot and
+-5.54 dB at ff_hot on the schematic, as IF power in the 300 ohm termination at 170 MHz over the
+source's available power. The plan's -2.5 dB is the ideal quad's voltage ratio
+(2/pi x 300/512 x 2). As a power ratio the ideal quad gives -4.3 dB, so the budget line was not
+comparable with the bench. The quad's row is therefore its IIP3 against +20 dBm.
+
+## Quad layout: wide metal 2 spacing
+
+The first drawing of sr_quad put the PMOS output bar and the vddlo bar of the last stage (metal 2,
+3.9 um tall) 0.2 um apart. KLayout (m2.3ab, 4) and Magic (met2.3b, 8) flagged the wide-metal
+spacing of 0.28 um in `signoff run signoff/sr_quad.toml --only drc,lvs,pex`. The gap is now
+0.3 um and both decks report zero errors.
+
+## Quad layout: LO wiring five times the schematic estimate
+
+The extracted lo_p and lo_n carried 163 fF of wiring against the 30 fF that the schematic assumed,
+and the extracted lo_p rise at tt was 60.5 ps against 47.7 ps for the schematic
+(`signoff sim signoff/spruce_ring.toml lo_path --corner tt --samples 0`, first last-stage sizes).
+Landings every second gap, each stopping at its own strap, and a wider gap between the gate straps
+brought it to 145 fF. With the settled last-stage sizes the wiring is 159 fF a phase and the
+extracted rise at tt 58.0 ps.
+
+## Extracted quad ran five times slower
+
+Magic writes each finger as its own device, so the extracted quad held 252 BSIM4 instances against
+16 in the schematic. lo_path at tt took 95 s on it against 18 s on the schematic, and two_tone
+217 s against 43 s, which would have put CI well past its 30 minutes. Fix: spruce/merge_fingers.py
+joins the parallel fingers of each device into one multi-finger device with its junction areas
+summed, keeps Magic's wiring capacitors, and the whole circuit reads that netlist. lo_path at tt
+then took 24 s, and its figures moved by less than 1 ps (skew 2.26 against 2.41 ps, rise 58.9
+against 58.0 ps, isolation 74.0 against 73.9 dB).
+
+## Planted switch fault no longer applied
+
+tests/faults/quad_switch_w8.patch edited the switches' `W=80 nf=16` in the quad's schematic. The
+switches became 32 fingers of 2.5 um ahead of the layout, so the patch no longer applied, and
+with the quad simulated from its layout a schematic slip there is a matter for lvs, not for a
+whole-circuit row.
