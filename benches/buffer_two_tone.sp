@@ -36,6 +36,9 @@ rcopy_load fix_p fix_n 200
 .save v(if_p) v(if_n) v(fix_p) v(fix_n)
 .save @m.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vds] @m.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vds] @m.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vds] @m.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vds] @m.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vds] @m.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 run
@@ -43,7 +46,10 @@ set wr_singlescale
 set wr_vecnames
 let margin_p = @m.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vds] - @m.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_n = @m.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vds] - @m.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata headroom.data margin_p margin_n
+let tail = @m.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+let bleed_p = abs(@m.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vdsat])
+let bleed_n = abs(@m.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vdsat])
+wrdata headroom.data margin_p margin_n tail bleed_p bleed_n
 linearize v(if_p) v(if_n) v(fix_p) v(fix_n)
 let vif = v(if_p) - v(if_n)
 let vfix = v(fix_p) - v(fix_n)

@@ -8,14 +8,30 @@
 .include harness.inc
 .include two_tone_stimulus.inc
 
-* IF PAIR HEADROOM AT THE TWO-TONE PEAK
+* HEADROOM OF THE IF PAIR, ITS TAIL AND THE BLEED SOURCES OVER THE RUN
 .save @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vdsat]
 .control
 setplot tran1
 let margin_p = @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_n = @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata headroom.data margin_p margin_n
+let tail = @m.xdut.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+let bleed_p = abs(@m.xdut.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vdsat])
+let bleed_n = abs(@m.xdut.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vdsat])
+wrdata headroom.data margin_p margin_n tail bleed_p bleed_n
+
+* IF PAIR OVERDRIVE AT THE OPERATING POINT
+op
+let vov_p = @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vth]
+let vov_n = @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vth]
+let pair_vov_v = vov_p
+if vov_n < vov_p
+  let pair_vov_v = vov_n
+end
+print pair_vov_v
 .endc
 
 .end

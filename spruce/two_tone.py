@@ -28,6 +28,15 @@ def figures(time, if_volts, fixture_volts, f1, f2, lo, source_dbm=-10.0, if_ohms
     }
 
 
+def headroom(margins):
+    """Least Vds - Vdsat over a record: the IF pair's two sides, its tail, and the two bleed sources (|Vds| - |Vdsat|)."""
+    return {
+        "pair_headroom_v": min(float(margins[name].min()) for name in ("margin_p", "margin_n")),
+        "tail_headroom_v": float(margins["tail"].min()),
+        "bleed_headroom_v": min(float(margins[name].min()) for name in ("bleed_p", "bleed_n")),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="spruce.two_tone")
     parser.add_argument("--record", default="two_tone.data")
@@ -38,7 +47,8 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=30e-9)
     parser.add_argument("--stop", type=float, default=80e-9)
     parser.add_argument("--headroom", metavar="RECORD",
-                        help="record of the IF pair's Vds - Vdsat (columns margin_p, margin_n), printed as its least value")
+                        help="record of Vds - Vdsat for the IF pair (margin_p, margin_n), its tail (tail) and the bleed sources"
+                             " (bleed_p, bleed_n), each printed as its least value over the window")
     args = parser.parse_args(argv)
 
     def measure():
@@ -46,9 +56,9 @@ def main(argv=None):
         part = waves.window(table, args.start, args.stop)
         found = figures(part["time"], part["vif"], part["vfix"], args.f1, args.f2, args.lo, args.source_dbm)
         if args.headroom:
-            margins = waves.window(waves.read_table(waves.run_folder() / args.headroom, ["time", "margin_p", "margin_n"]),
-                                   args.start, args.stop)
-            found["pair_headroom_v"] = min(float(margins[name].min()) for name in ("margin_p", "margin_n"))
+            columns = ["time", "margin_p", "margin_n", "tail", "bleed_p", "bleed_n"]
+            margins = waves.window(waves.read_table(waves.run_folder() / args.headroom, columns), args.start, args.stop)
+            found.update(headroom(margins))
         return found
 
     return waves.report("spruce.two_tone", measure)

@@ -74,3 +74,46 @@ def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert two_tone.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["iip3_dbm"]) == pytest.approx(-10.65 + (-13.0 + 70.0) / 2, abs=0.1)
+
+
+def margins(pair=(0.40, 0.35), tail=0.22, bleed=(0.18, 0.25)):
+    ripple = 0.1 * np.sin(2 * np.pi * 170e6 * TIME)
+    return {"time": TIME, "margin_p": pair[0] + ripple, "margin_n": pair[1] - ripple,
+            "tail": tail + 0.5 * ripple, "bleed_p": bleed[0] - ripple, "bleed_n": bleed[1] + ripple}
+
+
+def test_headroom_is_the_least_value_of_each_device():
+    found = two_tone.headroom(margins())
+    assert found["pair_headroom_v"] == pytest.approx(0.25, abs=1e-3)
+    assert found["tail_headroom_v"] == pytest.approx(0.17, abs=1e-3)
+    assert found["bleed_headroom_v"] == pytest.approx(0.08, abs=1e-3)
+
+
+def test_headroom_takes_the_worse_side_in_either_order():
+    one = two_tone.headroom(margins(pair=(0.30, 0.50), bleed=(0.30, 0.20)))
+    other = two_tone.headroom(margins(pair=(0.50, 0.30), bleed=(0.20, 0.30)))
+    assert one["pair_headroom_v"] == pytest.approx(0.20, abs=1e-3)
+    assert other["pair_headroom_v"] == pytest.approx(0.20, abs=1e-3)
+    assert one["bleed_headroom_v"] == pytest.approx(0.10, abs=1e-3)
+    assert other["bleed_headroom_v"] == pytest.approx(0.10, abs=1e-3)
+
+
+def test_headroom_below_saturation_stays_negative():
+    found = two_tone.headroom(margins(tail=-0.05))
+    assert found["tail_headroom_v"] == pytest.approx(-0.10, abs=1e-3)
+
+
+def test_post_prints_headroom_and_fails_without_a_column(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    vif, vfix = record()
+    write_table(tmp_path / "two_tone.data", {"time": TIME, "vif": vif, "vfix": vfix})
+    write_table(tmp_path / "headroom.data", margins())
+    assert two_tone.main(["--headroom", "headroom.data"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["tail_headroom_v"]) == pytest.approx(0.17, abs=1e-3)
+    assert float(printed["bleed_headroom_v"]) == pytest.approx(0.08, abs=1e-3)
+    partial = margins()
+    del partial["tail"]
+    write_table(tmp_path / "headroom.data", partial)
+    assert two_tone.main(["--headroom", "headroom.data"]) == 1
+    assert two_tone.main(["--headroom", "missing.data"]) == 1

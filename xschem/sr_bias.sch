@@ -125,16 +125,16 @@ T {wire to three blocks} 945 585 0 0 0.2 0.2 {}
 C {capa.sym} 900 0 0 0 {name=cw_pg value=5f}
 C {lab_pin.sym} 900 -30 0 1 {name=l_cw_pg_p lab=pg}
 C {lab_pin.sym} 900 30 0 1 {name=l_cw_pg_m lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M7 L=0.5 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M7 L=0.5 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l_M7_D lab=vcg}
-C {lab_pin.sym} -20 800 0 0 {name=l_M7_G lab=pg}
+C {lab_pin.sym} -20 800 0 0 {name=l_M7_G lab=pv}
 C {lab_pin.sym} 20 770 0 1 {name=l_M7_S lab=vdda}
 C {lab_pin.sym} 20 800 0 1 {name=l_M7_B lab=vdda}
-T {4 units, 100 u into CG replica} 45 785 0 0 0.2 0.2 {}
+T {1:1 with MPV, wide: in saturation at ss_hot} 45 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 800 0 0 {name=MRCG L=0.15 W=0.54 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -153,16 +153,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 800 0 0 {name=C2 model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 900 770 0 1 {name=l_C2_c0 lab=vcg}
 C {lab_pin.sym} 900 830 0 1 {name=l_C2_c1 lab=vss}
 T {0.2 p decoupling} 945 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M8 L=0.5 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M8 L=0.5 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l_M8_D lab=vcs}
-C {lab_pin.sym} -20 1000 0 0 {name=l_M8_G lab=pg}
+C {lab_pin.sym} -20 1000 0 0 {name=l_M8_G lab=pv}
 C {lab_pin.sym} 20 970 0 1 {name=l_M8_S lab=vdda}
 C {lab_pin.sym} 20 1000 0 1 {name=l_M8_B lab=vdda}
-T {4 units, 100 u into CS replica} 45 985 0 0 0.2 0.2 {}
+T {1:1 with MPV, 100 u into CS replica} 45 985 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MRCS L=0.15 W=0.66 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -177,16 +177,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=C3 model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 900 970 0 1 {name=l_C3_c0 lab=vcs}
 C {lab_pin.sym} 900 1030 0 1 {name=l_C3_c1 lab=vss}
 T {0.2 p decoupling} 945 985 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M9 L=0.5 W=40 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M9 L=0.5 W=140 nf=28 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l_M9_D lab=vcm_if}
-C {lab_pin.sym} -20 1200 0 0 {name=l_M9_G lab=pg}
+C {lab_pin.sym} -20 1200 0 0 {name=l_M9_G lab=pv}
 C {lab_pin.sym} 20 1170 0 1 {name=l_M9_S lab=vdda}
 C {lab_pin.sym} 20 1200 0 1 {name=l_M9_B lab=vdda}
-T {200 u lifts tail headroom} 45 1185 0 0 0.2 0.2 {}
+T {2.3 x MPV: a pair finger's current} 45 1185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MRIF L=0.2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -201,7 +201,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RREP1 W=5 L=0.72 model=res_h
 C {lab_pin.sym} 600 1170 0 1 {name=l_RREP1_P lab=rep1}
 C {lab_pin.sym} 600 1230 0 1 {name=l_RREP1_M lab=rep2}
 C {lab_pin.sym} 580 1200 0 0 {name=l_RREP1_B lab=vss}
-T {five R_S units} 645 1185 0 0 0.2 0.2 {}
+T {seven R_S units: R_S x 54 fingers} 645 1185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=RREP2 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1170 0 1 {name=l_RREP2_P lab=rep2}
 C {lab_pin.sym} 900 1230 0 1 {name=l_RREP2_M lab=rep3}
@@ -218,8 +218,40 @@ C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RREP5 W=5 L=0.72 model=res_
 C {lab_pin.sym} 1800 1170 0 1 {name=l_RREP5_P lab=rep5}
 C {lab_pin.sym} 1800 1230 0 1 {name=l_RREP5_M lab=rep6}
 C {lab_pin.sym} 1780 1200 0 0 {name=l_RREP5_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RTAIL W=1 L=3.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 1170 0 1 {name=l_RTAIL_P lab=rep6}
+C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RTAIL W=1 L=3.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1170 0 1 {name=l_RTAIL_P lab=rep8}
 C {lab_pin.sym} 2100 1230 0 1 {name=l_RTAIL_M lab=vss}
 C {lab_pin.sym} 2080 1200 0 0 {name=l_RTAIL_B lab=vss}
-T {1.42 k, tail drop 0.28 V at tt} 2145 1185 0 0 0.2 0.2 {}
+T {1.55 k: tail Vds 0.32 V at tt} 2145 1185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1400 0 0 {name=RREP6 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1370 0 1 {name=l_RREP6_P lab=rep6}
+C {lab_pin.sym} 2100 1430 0 1 {name=l_RREP6_M lab=rep7}
+C {lab_pin.sym} 2080 1400 0 0 {name=l_RREP6_B lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 1400 0 0 {name=RREP7 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 1370 0 1 {name=l_RREP7_P lab=rep7}
+C {lab_pin.sym} 2400 1430 0 1 {name=l_RREP7_M lab=rep8}
+C {lab_pin.sym} 2380 1400 0 0 {name=l_RREP7_B lab=vss}
+T {REPLICA CURRENT} 0 1340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=MCV L=4 W=25 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l_MCV_D lab=pv}
+C {lab_pin.sym} -20 1500 0 0 {name=l_MCV_G lab=nbias}
+C {lab_pin.sym} 20 1530 0 1 {name=l_MCV_S lab=vss}
+C {lab_pin.sym} 20 1500 0 1 {name=l_MCV_B lab=vss}
+T {lvt L 4 on nbias: holds over T and process} 45 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1500 0 0 {name=MPV L=0.5 W=60 nf=12 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1530 0 1 {name=l_MPV_D lab=pv}
+C {lab_pin.sym} 280 1500 0 0 {name=l_MPV_G lab=pv}
+C {lab_pin.sym} 320 1470 0 1 {name=l_MPV_S lab=vdda}
+C {lab_pin.sym} 320 1500 0 1 {name=l_MPV_B lab=vdda}
+T {diode, 96 u at tt} 345 1485 0 0 0.2 0.2 {}
+C {capa.sym} 600 1500 0 0 {name=cw_pv value=10f}
+C {lab_pin.sym} 600 1470 0 1 {name=l_cw_pv_p lab=pv}
+C {lab_pin.sym} 600 1530 0 1 {name=l_cw_pv_m lab=vss}

@@ -76,7 +76,7 @@ C {lab_pin.sym} 520 -570 0 1 {name=l36 lab=if_n}
 C {lab_pin.sym} 480 -600 0 0 {name=l37 lab=pbias}
 C {lab_pin.sym} 520 -630 0 1 {name=l38 lab=vdda}
 C {lab_pin.sym} 520 -600 0 1 {name=l39 lab=vdda}
-T {52x diode, 63% bleed} 560 -620 0 0 0.2 0.2 {}
+T {52x diode, 60% bleed} 560 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=Mpair_p L=0.2 W=270 nf=54 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,27 +121,27 @@ C {lab_pin.sym} 880 0 0 0 {name=l62 lab=vss}
 C {capa.sym} 1300 -300 0 0 {name=cw_if_p value=20f}
 C {lab_pin.sym} 1300 -330 0 1 {name=l63 lab=if_p}
 C {lab_pin.sym} 1300 -270 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=Mtail L=1 W=5 nf=1 mult=672
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=Mtail L=0.5 W=5 nf=1 mult=896
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l65 lab=tail}
-C {lab_pin.sym} 580 300 0 0 {name=l66 lab=nbias}
+C {lab_pin.sym} 580 300 0 0 {name=l66 lab=ntail}
 C {lab_pin.sym} 620 330 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l68 lab=vss}
-T {672 x 25 uA units: 16 mA at Vds 0.3} 660 280 0 0 0.2 0.2 {}
+T {896 x 22 uA units: 19.7 mA, L 0.5 for low Vdsat} 660 280 0 0 0.2 0.2 {}
 C {capa.sym} 900 300 0 0 {name=cw_tail value=20f}
 C {lab_pin.sym} 900 270 0 1 {name=l69 lab=tail}
 C {lab_pin.sym} 900 330 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -700 500 0 0 {name=Munit L=1 W=5 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8.sym} -700 500 0 0 {name=Munit L=0.5 W=5 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 470 0 1 {name=l71 lab=pbias}
-C {lab_pin.sym} -720 500 0 0 {name=l72 lab=nbias}
+C {lab_pin.sym} -720 500 0 0 {name=l72 lab=ntail}
 C {lab_pin.sym} -680 530 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} -680 500 0 1 {name=l74 lab=vss}
-T {4 x 25 uA units} -640 480 0 0 0.2 0.2 {}
+T {5 tail units: bleed reference} -640 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 500 0 0 {name=Mpdiode L=0.35 W=30 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,3 +160,43 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -400 800 0 0 {name=Cpbias model=cap_mim_m3_1 W
 C {lab_pin.sym} -400 770 0 1 {name=l82 lab=vdda}
 C {lab_pin.sym} -400 830 0 1 {name=l83 lab=pbias}
 T {pbias to vdda} -360 780 0 0 0.2 0.2 {}
+T {TAIL REFERENCE} -700 940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 1100 0 0 {name=Mconv L=4 W=22 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -680 1070 0 1 {name=l_Mconv_D lab=pt}
+C {lab_pin.sym} -720 1100 0 0 {name=l_Mconv_G lab=nbias}
+C {lab_pin.sym} -680 1130 0 1 {name=l_Mconv_S lab=vss}
+C {lab_pin.sym} -680 1100 0 1 {name=l_Mconv_B lab=vss}
+T {lvt L 4 on nbias: tail holds over T} -655 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 1100 0 0 {name=Mpt L=0.5 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 1130 0 1 {name=l_Mpt_D lab=pt}
+C {lab_pin.sym} -420 1100 0 0 {name=l_Mpt_G lab=pt}
+C {lab_pin.sym} -380 1070 0 1 {name=l_Mpt_S lab=vdda}
+C {lab_pin.sym} -380 1100 0 1 {name=l_Mpt_B lab=vdda}
+T {85 u at tt} -355 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 1100 0 0 {name=Mpm L=0.5 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -80 1130 0 1 {name=l_Mpm_D lab=ntail}
+C {lab_pin.sym} -120 1100 0 0 {name=l_Mpm_G lab=pt}
+C {lab_pin.sym} -80 1070 0 1 {name=l_Mpm_S lab=vdda}
+C {lab_pin.sym} -80 1100 0 1 {name=l_Mpm_B lab=vdda}
+T {1:1} -55 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=Mnd L=0.5 W=5 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 1 {name=l_Mnd_D lab=ntail}
+C {lab_pin.sym} 180 1100 0 0 {name=l_Mnd_G lab=ntail}
+C {lab_pin.sym} 220 1130 0 1 {name=l_Mnd_S lab=vss}
+C {lab_pin.sym} 220 1100 0 1 {name=l_Mnd_B lab=vss}
+T {4 tail units: 224:1} 245 1085 0 0 0.2 0.2 {}
