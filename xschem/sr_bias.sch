@@ -241,7 +241,7 @@ C {lab_pin.sym} 20 1470 0 1 {name=l_MCV_D lab=pv}
 C {lab_pin.sym} -20 1500 0 0 {name=l_MCV_G lab=nbias}
 C {lab_pin.sym} 20 1530 0 1 {name=l_MCV_S lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l_MCV_B lab=vss}
-T {lvt L 4 on nbias: holds over T and process} 45 1485 0 0 0.2 0.2 {}
+T {lvt L 4 on nbias: flat over temperature} 45 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1500 0 0 {name=MPV L=0.5 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
