@@ -125,7 +125,7 @@ T {wire to three blocks} 945 585 0 0 0.2 0.2 {}
 C {capa.sym} 900 0 0 0 {name=cw_pg value=5f}
 C {lab_pin.sym} 900 -30 0 1 {name=l_cw_pg_p lab=pg}
 C {lab_pin.sym} 900 30 0 1 {name=l_cw_pg_m lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M7 L=0.5 W=60 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M7 L=0.5 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -153,7 +153,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 800 0 0 {name=C2 model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 900 770 0 1 {name=l_C2_c0 lab=vcg}
 C {lab_pin.sym} 900 830 0 1 {name=l_C2_c1 lab=vss}
 T {0.2 p decoupling} 945 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M8 L=0.5 W=60 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M8 L=0.5 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -177,7 +177,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=C3 model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 900 970 0 1 {name=l_C3_c0 lab=vcs}
 C {lab_pin.sym} 900 1030 0 1 {name=l_C3_c1 lab=vss}
 T {0.2 p decoupling} 945 985 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M9 L=0.5 W=140 nf=28 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M9 L=0.5 W=280 nf=56 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -242,7 +242,7 @@ C {lab_pin.sym} -20 1500 0 0 {name=l_MCV_G lab=nbias}
 C {lab_pin.sym} 20 1530 0 1 {name=l_MCV_S lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l_MCV_B lab=vss}
 T {lvt L 4 on nbias: flat over temperature} 45 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1500 0 0 {name=MPV L=0.5 W=60 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1500 0 0 {name=MPV L=0.5 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
