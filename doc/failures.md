@@ -194,3 +194,53 @@ tests/faults/quad_switch_w8.patch edited the switches' `W=80 nf=16` in the quad'
 switches became 32 fingers of 2.5 um ahead of the layout, so the patch no longer applied, and
 with the quad simulated from its layout a schematic slip there is a matter for lvs, not for a
 whole-circuit row.
+
+## IF pair current halved at the cold corners
+
+The constant-gm bias ran the IF pair at 8.4 mA a side and Vov 0.19 V at tt, but at 4.2 mA and
+0.10 V at ss_cold and 3.9 mA and 0.09 V at sf_cold. `signoff sim ... two_tone` gave +11.18 dBm at
+ss_cold and, on the crossings configuration, +10.54 dBm at sf_cold (schematic). A scratch deck with
+an ideal tail current showed that the intercept follows the pair current more than its Vov: 6 mA a
+side gave +13.9 dBm at ss_cold and +14.1 dBm at sf_cold. Fix: the tail, the bleed reference and the
+vcg, vcs and vcm_if replicas take their current from an nfet_01v8_lvt at L = 4 um with its gate on
+nbias. That current goes with the square of the threshold difference between the regular and the
+lvt device, so it holds over temperature and spreads about 0.75x (ss) to 1.35x (ff) of tt, against
+0.53x to 1.66x for nbias. The same bench then gave +13.79 to +15.88 dBm over the four locked corners
+and the eleven crossings (schematic), with the pair at 7.1 to 13.5 mA a side.
+
+## Replica of the IF pair at another current density
+
+With the new bias the tail still kept only 0.07 to 0.09 V above Vdsat at the operating point. The
+vcm_if replica ran its pair finger at 168 uA against 197 uA in the pair, because its PMOS source had
+only 0.33 V across it, and it held five R_S units where the pair's 54 fingers need 6.75. Fix: seven
+R_S units, the source at 2.33 times the reference, a 1.55 kohm tail resistor, and tail units of
+L = 0.5 um. Over the two-tone window the tail then keeps 0.198 V at tt and 0.142 V at ss_cold.
+
+## Tail headroom at ss_cold against the intercept at tt
+
+A 1.88 kohm tail resistor lifted the tail's least headroom at ss_cold from 0.148 to 0.174 V, but
+IIP3 at tt fell from +15.59 to +15.32 dBm, because the pair's least headroom fell from 0.33 to
+0.29 V. 0.2 V at ss_cold would cost about 0.6 dB at tt, so the tail keeps 0.142 V there.
+
+## PMOS sources of the bias replicas short of headroom
+
+The source feeding the vcg replica (XM7) had 0.05 V above Vdsat at ss_hot and left saturation at
+ss_hot_low and fs_hot. Fix: the replica sources run from the lvt converter's own diode at half the
+former density (W = 120 um for the 100 uA sources, 280 um for the vcm_if source). XM7 then keeps
+0.12 to 0.61 V above Vdsat at every locked corner and crossing (.op, schematic). The vcm_if source
+still sits 0.007 V below Vdsat at fs_hot, where vcm_if is 1.46 V on a 1.62 V supply.
+
+## +16 dBm at tt not reached
+
+Three kinds of attempt, on `signoff sim ... two_tone` at tt (schematic), all short of the aim:
+20% more tail current gave +15.80 dBm but 29.6 mA of supply; R_S of 18.5 ohm with R_L of 157 ohm
+gave +15.84 dBm at 0.38 dB less gain; R_L of 134 or 181 ohm gave +15.67 and +15.61 dBm. The
+design keeps +15.56 dBm at tt with 28.08 mA (lo_path, tt, before the LO last stage grew).
+
+## Balun current still spreads over process
+
+With the replicas on the lvt converter the balun runs at 1.00 to 2.03 mA (common gate) and 1.09 to
+2.24 mA (common source) over the locked corners and crossings, against 0.69 to 2.24 and 0.74 to
+2.44 mA before (`signoff sim ... lo_path --samples 0`, schematic). The spread left is process:
+about 0.75x at ss and 1.35x at ff. The limiter's input common mode moved with it, and the worst of
+eight skew samples at ss_cold rose from 5.35 to 7.79 ps.
