@@ -1,6 +1,7 @@
 """Post of the LO-path bench: skew, duty cycle, edges and extremes at the quad gates, and LO power in the IF load."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -119,7 +120,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="spruce.lo_path")
     parser.add_argument("--record", default="lo_path.data")
     parser.add_argument("--lo", type=float, default=745e6)
-    parser.add_argument("--lo-dbm", type=float, default=0.0)
+    parser.add_argument("--lo-dbm", type=float, default=None, help="default: $SIGNOFF_LO_DBM, else 0")
     parser.add_argument("--start", type=float, default=20e-9)
     parser.add_argument("--stop", type=float, default=40e-9)
     args = parser.parse_args(argv)
@@ -127,7 +128,8 @@ def main(argv=None):
     def measure():
         table = waves.read_table(waves.run_folder() / args.record, ["time", "lop", "lon", "vif", "idd", "lobp", "lobn"])
         part = waves.window(table, args.start, args.stop)
-        found = figures(part["time"], part["lop"], part["lon"], part["vif"], args.lo, part["idd"], args.lo_dbm)
+        lo_dbm = args.lo_dbm if args.lo_dbm is not None else float(os.environ.get("SIGNOFF_LO_DBM", "0"))
+        found = figures(part["time"], part["lop"], part["lon"], part["vif"], args.lo, part["idd"], lo_dbm)
         found["balun_ratio_db"], found["balun_phase_deg"] = balance(part["time"], part["lobp"], part["lobn"], args.lo)
         return found
 

@@ -120,3 +120,25 @@ def test_a_plateau_dipping_under_the_90_percent_level_keeps_the_edge_times():
     assert lo_path.edge_time(TIME, wobbly, True) == pytest.approx(40e-12, abs=1.5e-12)
     assert lo_path.edge_time(TIME, wobbly, False) == pytest.approx(40e-12, abs=1.5e-12)
     assert lo_path.edge_time(TIME, lo_p, False) == pytest.approx(40e-12, abs=1.5e-12)
+
+
+def test_isolation_is_taken_against_the_lo_power_the_run_set(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    lo_p, lo_n = phases(0, 0)
+    feed = tone_sum(TIME, [(LO, -80, 200, 0.0)])
+    balun = tone_sum(TIME, [(LO, -10, 50, 0.0)])
+    write_table(tmp_path / "lo_path.data", {"time": TIME, "lop": lo_p, "lon": lo_n, "vif": feed,
+                                            "idd": 0 * TIME + 0.02, "lobp": balun, "lobn": -balun})
+
+    def isolation(lo_dbm):
+        if lo_dbm is None:
+            monkeypatch.delenv("SIGNOFF_LO_DBM", raising=False)
+        else:
+            monkeypatch.setenv("SIGNOFF_LO_DBM", lo_dbm)
+        assert lo_path.main(["--stop", "39.9e-9"]) == 0
+        line = [line for line in capsys.readouterr().out.splitlines() if line.startswith("isolation_db")]
+        return float(line[0].split("=")[1])
+
+    assert isolation(None) == pytest.approx(80, abs=0.05)
+    assert isolation("-3") == pytest.approx(77, abs=0.05)
+    assert isolation("3") == pytest.approx(83, abs=0.05)
