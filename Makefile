@@ -51,7 +51,7 @@ SKEW_CORNER ?= ss_cold
 CROSS_SIM = signoff sim $(CROSSINGS_CONFIG) -j $(JOBS)
 
 # a bench that misses a row still leaves its runs, so every step runs and the table shows the miss
-crossings: netlists
+crossings: netlists extract
 	@mkdir -p $(CROSSINGS_OUT)
 	-$(CROSS_SIM) two_tone --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/two_tone
 	-$(CROSS_SIM) lo_path --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/lo_path
@@ -66,7 +66,7 @@ crossings: netlists
 	@echo "tables in $(CROSSINGS_OUT)/tables.md"
 
 # the 30-sample skew run at the corner or crossing with the largest worst sample of eight
-skew30: netlists
+skew30: netlists extract
 	$(CROSS_SIM) lo_path --corner $(SKEW_CORNER) --samples 30 --out $(CROSSINGS_OUT)/skew30
 
 pytest:
