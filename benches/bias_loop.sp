@@ -6,7 +6,7 @@
 .param vdd_lo = {vdd}
 .include harness.inc
 .include rf_idle.inc
-.param lo_emf = 0
+.param lo_on = 0
 
 iinj 0 xdut.xbias.nb dc 0 ac 0
 

@@ -2,7 +2,7 @@
 
 * a flat supply unless the bench ramps it
 .param supply_start = {vdd} ramp = 1n
-.param lo_emf = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (lo_dbm / 10))}
+.param lo_on = 1
 
 * SUPPLIES
 vsup_a sup_a 0 dc {vdd} pwl(0 {supply_start} {ramp} {vdd})
@@ -14,7 +14,7 @@ rsup_lo sup_lo1 vddlo 0.5
 lgnd vss 0 0.2n
 
 * LO FROM 50 OHM
-vlo lo_src 0 dc 0 sin(0 {lo_emf} {f_lo})
+vlo lo_src 0 dc 0 sin(0 {lo_on * 2 * sqrt(2 * 50 * 1e-3 * 10 ** (lo_dbm / 10))} {f_lo})
 rlo lo_src lo_in 50
 
 * DEVICE UNDER TEST

@@ -1,6 +1,6 @@
 * spruce-ring LO-path bench: LO 0 dBm at 745 MHz, RF idle
 
-.param f_lo = 745e6 lo_dbm = 0
+.param lo_dbm = 0 f_lo = 745e6
 
 * vddlo is its own pin, set apart from vdda at the split-supply crossings
 .param vdd_lo = {vdd}

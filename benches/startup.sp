@@ -8,7 +8,7 @@
 .include rf_idle.inc
 
 * after the harness, whose flat supply and running LO these replace
-.param ramp = 1u supply_start = 0 lo_emf = 0
+.param ramp = 1u supply_start = 0 lo_on = 0
 
 * designed state of the beta multiplier for the reference operating point
 .nodeset v(xdut.xbias.pg) = {vdd - 0.7} v(xdut.xbias.ng) = 0.9

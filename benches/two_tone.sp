@@ -1,6 +1,6 @@
 * spruce-ring two-tone bench: 890 and 910 MHz at -10 dBm, LO 730 MHz at 0 dBm
 
-.param f_lo = 730e6 lo_dbm = 0
+.param lo_dbm = 0 f_lo = 730e6
 .param f_rf1 = 890e6 f_rf2 = 910e6 rf_dbm = -10
 
 * vddlo is its own pin, set apart from vdda at the split-supply crossings

@@ -91,3 +91,79 @@ and says whether that test exists in the project now.
      - moderate
      - Booked in the gain budget; the low-pass was placed ahead of the coupling capacitor.
      - function at tt and every corner (exists).
+
+Review of the corner, layout and model plan
+-------------------------------------------
+
+A second review read the specification and the revised plan (supply rule, crossings, layout,
+model, datasheet) after the first cut had landed, worked cases by hand and simulated nothing. It
+reported five faults and two weaker points, and the plan was fixed for each. Its example model
+fault was corrected on the way, because fewer degeneration units in parallel raise R_S and make
+the buffer more linear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R12
+     - A model fitted on the quad into its terminations alone, and on the buffer from its own
+       source, leaves out the buffer's input network (about 870 ohm at 170 MHz and 270 ohm at
+       1.63 GHz on each IF node). The quad reads 0.3 dB high at the IF and 1.7 dB high at the sum
+       tones.
+     - serious
+     - Every block is fitted with its real neighbours attached, and the quad-alone bench is
+       loaded by the buffer's input network.
+     - benches/quad.sp loads the quad with the termination, low-pass, MIM coupling, gate bias and
+       an equivalent of the pair's gate, built of the same kit devices, and names that load in
+       its comments (exists, row quad_iip3 of signoff/sr_quad.toml). The model bench and its
+       loaded-divider test: not built yet (listed in signoff/pending).
+   * - R13
+     - Crossings judged on runs without mismatch would let a crossing at 7 ps nominal read about
+       16 ps with the row's own eight seeds and still be neither kept nor listed. Isolation
+       without mismatch reads 260 dB and can never trip the guard.
+     - serious
+     - lo_path runs at every crossing with the eight fixed seeds of the locked rows, and the
+       guard applies to the worst sample.
+     - `make crossings`, table in doc/crossings.md (exists, run on the extracted quad).
+   * - R14
+     - The split-supply crossings sat at their mild cases. The balun drop goes as
+       1/(mu Cox R), least at ff, cold and high resistors, largest at ss, hot and low resistors.
+     - serious
+     - split_a_high at ff, -40 C, high passives, vdda 1.98 V and vddlo 1.62 V; split_lo_high at
+       ss, 85 C, low passives, vdda 1.62 V and vddlo 1.98 V. Every whole-circuit deck feeds vddlo
+       from its own parameter vdd_lo.
+     - two_tone, lo_path with eight samples and function at both splits in `make crossings`
+       (exists).
+   * - R15
+     - With the GSM row at 0 dB, a fault that costs 7 dB of buffer IIP3 fails only at ss_cold,
+       and the plan's example slip made the buffer more linear.
+     - serious
+     - The gsm_margin row takes the margin that +10 dBm at the IP's terminals gives in the same
+       test, and the model fault costs linearity at every corner.
+     - Not built yet: the model, its row and its fault are listed in signoff/pending.
+   * - R16
+     - The CI estimate counted one model run and no fault reruns, extraction or kept corners.
+     - moderate
+     - Estimate rebuilt from the measured first cut, 60 to 90 CPU-minutes for the finished IP.
+     - Each landing's closing note gives the CI time and CPU-minutes (exists).
+   * - R17
+     - The noise estimate left out the source noise folded in from the image band and from the
+       bands around the third LO harmonic, 2 to 3 dB optimistic.
+     - moderate
+     - Single-sideband figure with that folding, weighted by the fixture's response.
+     - Not built yet: the model's noise test is listed in signoff/pending.
+   * - R18
+     - One gate strap a phase cannot reach both ends of the row, and a capacitance-only
+       extraction and LVS both miss the gate's distributed RC. Fingers of 5 um contacted at one
+       end give about 5 ps a switch.
+     - moderate
+     - Switch fingers of 2.5 um (32 a switch), and a strap for each phase along each side of the
+       row, joined at the row's ends.
+     - The gate RC by hand in layout/sr_quad.tcl (1.2 ps a finger); the extracted lo_p and lo_n
+       wiring within 2% of each other; lo_path without mismatch on the extracted core at tt beside
+       the schematic's (exists, figures in the README).
