@@ -145,13 +145,13 @@ foreach x [list [expr {-$x_dummy}] $x_dummy] {
 # VERTICAL PLAN
 # offsets from the edge of the switch diffusion, the same above and below
 set bar_near 0.19                       ;# li bar in front of the poly contacts
-set bar_far 1.19
-set mcon_near 0.85
-set land_near 0.79
-set inner_lo 1.25                       ;# gate straps, metal 2
-set inner_hi 1.85
-set outer_lo 2.3
-set outer_hi 2.9
+set bar_far 0.5
+set mcon_near 0.33
+set land_near 0.27
+set inner_lo 0.6                        ;# gate straps, metal 2
+set inner_hi 1.0
+set outer_lo 2.0
+set outer_hi 2.4
 set wide_from 3.6                       ;# columns widen past the landings and jumpers
 set ring_lo 3.05
 set ring_hi 3.46
@@ -183,8 +183,8 @@ proc span {side a b} {
 set inv_half [expr {max($inv_p_nf, $inv_n_nf) * $pitch / 2.0}]
 set inv_left [expr {$inv_half + 0.8}]
 set inv_right [expr {max($inv_half + 0.3, $inv_n_nf * $pitch / 2.0 + 1.14)}]
-set x_inv_n 10.0
-set x_inv_p [expr {$x_inv_n + $inv_left + $inv_right + 0.6}]
+set x_inv_n $half_span
+set x_inv_p [expr {$x_c1 + $half_span / 2.0}]
 set inverters [list \
     IPA [expr {-$x_inv_p}] lo_p lo_dp \
     INA [expr {-$x_inv_n}] lo_n lo_dn \
@@ -229,17 +229,17 @@ foreach {name xh gate drain source} $halves {
         rect li $bar_left $y1 $bar_right $y2
         if {$gate eq $inner_net($side)} {
             set strap_mid [expr {($inner_lo + $inner_hi) / 2.0}]
-            set land_far $inner_hi
+            set land_far [expr {$strap_mid + 0.215}]
         } else {
             set strap_mid [expr {($outer_lo + $outer_hi) / 2.0}]
-            set land_far $outer_hi
+            set land_far [expr {$strap_mid + 0.215}]
         }
         foreach k $landings {
             set x [column $xh $switch_nf $k]
             lassign [span $side $mcon_near [expr {$mcon_near + 0.17}]] y1 y2
             mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
             lassign [span $side $land_near $land_far] y1 y2
-            rect m1 [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
+            rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
             lassign [span $side [expr {$strap_mid - 0.13}] [expr {$strap_mid + 0.13}]] y1 y2
             via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         }
@@ -282,7 +282,7 @@ foreach {name xh gate drain source} $halves {
             set net $source
         }
         lassign [span $side 0 $wide_from] y1 y2
-        rect m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        rect m1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
         lassign [span $side $wide_from [expr {$far_hi - 0.3}]] y1 y2
         rect m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
         if {$net eq $near_net($side)} {
@@ -329,6 +329,7 @@ set ntap_hi [expr {$y_p - $hp - 0.9}]
 set ntap_lo [expr {$ntap_hi - 0.6}]
 set bus_p_hi [expr {$y_n - $hn - 0.35}]
 set bus_n_hi [expr {$y_n - $hn - 1.15}]
+set inv_bar 1.0                         ;# drain and source bars, metal 2
 
 # tap row, tied to the ring's sides
 tap_strip psd psc [expr {-$ring_out}] $tap_lo $ring_out $tap_hi 1
@@ -360,25 +361,19 @@ foreach {name x phase input} $inverters {
     set bus_hi [expr {$input eq "lo_dp" ? $bus_p_hi : $bus_n_hi}]
     via1 [expr {$strap_x - 0.13}] [expr {$bus_hi - 0.38}] [expr {$strap_x + 0.13}] [expr {$bus_hi - 0.12}]
 
-    # outputs on odd columns, supplies on even ones
-    rect m2 $n_left [expr {$y_n + 0.1}] $n_right [expr {$y_n + $hn}]
-    rect m2 $n_left [expr {$y_n - $hn}] $n_right [expr {$y_n - 0.1}]
-    rect m2 $p_left [expr {$y_p + 0.15}] $p_right [expr {$y_p + $hp}]
-    rect m2 $p_left $ntap_lo $p_right [expr {$y_p - 0.15}]
-    for {set k 0} {$k <= $inv_n_nf} {incr k} {
-        set xc [column $x $inv_n_nf $k]
-        if {$k % 2} {
-            via1 [expr {$xc - 0.13}] [expr {$y_n + 0.25}] [expr {$xc + 0.13}] [expr {$y_n + $hn - 0.15}]
-        } else {
-            via1 [expr {$xc - 0.13}] [expr {$y_n - $hn + 0.15}] [expr {$xc + 0.13}] [expr {$y_n - 0.25}]
-        }
-    }
-    for {set k 0} {$k <= $inv_p_nf} {incr k} {
-        set xc [column $x $inv_p_nf $k]
-        if {$k % 2} {
-            via1 [expr {$xc - 0.13}] [expr {$y_p + 0.3}] [expr {$xc + 0.13}] [expr {$y_p + $hp - 0.15}]
-        } else {
-            via1 [expr {$xc - 0.13}] [expr {$y_p - $hp + 0.15}] [expr {$xc + 0.13}] [expr {$y_p - 0.3}]
+    # outputs on odd columns along the top edge, supplies on even ones along the bottom
+    rect m2 $n_left [expr {$y_n + $hn - $inv_bar}] $n_right [expr {$y_n + $hn}]
+    rect m2 $n_left [expr {$y_n - $hn}] $n_right [expr {$y_n - $hn + $inv_bar}]
+    rect m2 $p_left [expr {$y_p + $hp - $inv_bar}] $p_right [expr {$y_p + $hp}]
+    rect m2 $p_left $ntap_lo $p_right [expr {$y_p - $hp + $inv_bar}]
+    foreach {nf yc hw} [list $inv_n_nf $y_n $hn $inv_p_nf $y_p $hp] {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xc [column $x $nf $k]
+            if {$k % 2} {
+                via1 [expr {$xc - 0.13}] [expr {$yc + $hw - $inv_bar + 0.1}] [expr {$xc + 0.13}] [expr {$yc + $hw - 0.15}]
+            } else {
+                via1 [expr {$xc - 0.13}] [expr {$yc - $hw + 0.15}] [expr {$xc + 0.13}] [expr {$yc - $hw + $inv_bar - 0.1}]
+            }
         }
     }
     via1 [expr {$p_left + 0.1}] [expr {$ntap_lo + 0.17}] [expr {$p_right - 0.1}] [expr {$ntap_hi - 0.17}]
@@ -389,9 +384,9 @@ foreach {name x phase input} $inverters {
     via1 [expr {$riser + 0.12}] [expr {$tap_lo + 0.17}] [expr {$riser + 0.38}] [expr {$tap_hi - 0.17}]
 
     # PMOS output up to the NMOS output on metal 3
-    rect m3 [expr {$x - 1.05}] [expr {$y_p + 0.35}] [expr {$x + 1.05}] [expr {$y_n + $hn - 0.2}]
-    via2 [expr {$x - 1.0}] [expr {$y_p + 0.4}] [expr {$x + 1.0}] [expr {$y_p + $hp - 0.3}]
-    via2 [expr {$x - 1.0}] [expr {$y_n + 0.35}] [expr {$x + 1.0}] [expr {$y_n + $hn - 0.25}]
+    rect m3 [expr {$x - 1.05}] [expr {$y_p + $hp - $inv_bar + 0.05}] [expr {$x + 1.05}] [expr {$y_n + $hn - 0.05}]
+    via2 [expr {$x - 1.0}] [expr {$y_p + $hp - $inv_bar + 0.1}] [expr {$x + 1.0}] [expr {$y_p + $hp - 0.1}]
+    via2 [expr {$x - 1.0}] [expr {$y_n + $hn - $inv_bar + 0.1}] [expr {$x + 1.0}] [expr {$y_n + $hn - 0.1}]
 }
 
 # input buses between the NMOS and PMOS rows
@@ -400,17 +395,17 @@ set bus_right [expr {$x_inv_p - $inv_half - 0.2}]
 rect m2 $bus_left [expr {$bus_p_hi - 0.5}] $bus_right $bus_p_hi
 rect m2 $bus_left [expr {$bus_n_hi - 0.5}] $bus_right $bus_n_hi
 
-# drive wires: metal 2 up to the strap side, metal 1 under the outer strap
+# drive wires: metal 2 up to the strap side, metal 1 from there to the strap
 foreach {x phase} $drive_points {
     set y_via [expr {-$h - $outer_hi - 0.32}]
-    rect m2 [expr {$x - 0.15}] [expr {$y_n + 0.5}] [expr {$x + 0.15}] [expr {$y_via + 0.18}]
-    via1 [expr {$x - 0.13}] [expr {$y_via - 0.13}] [expr {$x + 0.13}] [expr {$y_via + 0.13}]
-    rect m1 [expr {$x - 0.18}] [expr {$y_via - 0.13}] [expr {$x + 0.18}] [expr {-$h - 1.37}]
     if {$phase eq $inner_net(-1)} {
         set mid [expr {-$h - ($inner_lo + $inner_hi) / 2.0}]
     } else {
         set mid [expr {-$h - ($outer_lo + $outer_hi) / 2.0}]
     }
+    rect m2 [expr {$x - 0.15}] [expr {$y_n + $hn - $inv_bar + 0.1}] [expr {$x + 0.15}] [expr {$y_via + 0.18}]
+    via1 [expr {$x - 0.13}] [expr {$y_via - 0.13}] [expr {$x + 0.13}] [expr {$y_via + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y_via - 0.16}] [expr {$x + 0.13}] [expr {$mid + 0.16}]
     via1 [expr {$x - 0.13}] [expr {$mid - 0.13}] [expr {$x + 0.13}] [expr {$mid + 0.13}]
 }
 
