@@ -247,17 +247,17 @@ foreach {name xh gate drain source} $halves {
 }
 
 # gate straps, joined at both ends on metal 3
-set strap_left [expr {-$x_dummy - 0.9}]
-set strap_right [expr {$x_dummy + 0.9}]
+set strap_left [expr {-$x_dummy - 1.2}]
+set strap_right [expr {$x_dummy + 1.2}]
 foreach side {1 -1} {
     foreach {lo hi} [list $inner_lo $inner_hi $outer_lo $outer_hi] {
         lassign [span $side $lo $hi] y1 y2
         rect m2 $strap_left $y1 $strap_right $y2
     }
 }
-foreach {x phase} [list [expr {-$x_dummy - 0.45}] lo_p [expr {-$x_dummy + 0.45}] lo_n \
-                        [expr {$x_dummy - 0.45}] lo_n [expr {$x_dummy + 0.45}] lo_p] {
-    rect m3 [expr {$x - 0.3}] [expr {-$h - $outer_hi}] [expr {$x + 0.3}] [expr {$h + $outer_hi}]
+foreach {x phase} [list [expr {-$x_dummy - 0.9}] lo_p [expr {-$x_dummy + 0.4}] lo_n \
+                        [expr {$x_dummy - 0.4}] lo_n [expr {$x_dummy + 0.9}] lo_p] {
+    rect m3 [expr {$x - 0.2}] [expr {-$h - $outer_hi}] [expr {$x + 0.2}] [expr {$h + $outer_hi}]
     foreach side {1 -1} {
         if {$phase eq $inner_net($side)} {
             set mid [expr {($inner_lo + $inner_hi) / 2.0}]
@@ -330,6 +330,7 @@ set ntap_lo [expr {$ntap_hi - 0.6}]
 set bus_p_hi [expr {$y_n - $hn - 0.35}]
 set bus_n_hi [expr {$y_n - $hn - 1.15}]
 set inv_bar 1.0                         ;# drain and source bars, metal 2
+set bar_drop 0.25                       ;# drain bar held off the gate bar
 
 # tap row, tied to the ring's sides
 tap_strip psd psc [expr {-$ring_out}] $tap_lo $ring_out $tap_hi 1
@@ -362,15 +363,15 @@ foreach {name x phase input} $inverters {
     via1 [expr {$strap_x - 0.13}] [expr {$bus_hi - 0.38}] [expr {$strap_x + 0.13}] [expr {$bus_hi - 0.12}]
 
     # outputs on odd columns along the top edge, supplies on even ones along the bottom
-    rect m2 $n_left [expr {$y_n + $hn - $inv_bar}] $n_right [expr {$y_n + $hn}]
+    rect m2 $n_left [expr {$y_n + $hn - $inv_bar - $bar_drop}] $n_right [expr {$y_n + $hn - $bar_drop}]
     rect m2 $n_left [expr {$y_n - $hn}] $n_right [expr {$y_n - $hn + $inv_bar}]
-    rect m2 $p_left [expr {$y_p + $hp - $inv_bar}] $p_right [expr {$y_p + $hp}]
+    rect m2 $p_left [expr {$y_p + $hp - $inv_bar - $bar_drop}] $p_right [expr {$y_p + $hp - $bar_drop}]
     rect m2 $p_left $ntap_lo $p_right [expr {$y_p - $hp + $inv_bar}]
     foreach {nf yc hw} [list $inv_n_nf $y_n $hn $inv_p_nf $y_p $hp] {
         for {set k 0} {$k <= $nf} {incr k} {
             set xc [column $x $nf $k]
             if {$k % 2} {
-                via1 [expr {$xc - 0.13}] [expr {$yc + $hw - $inv_bar + 0.1}] [expr {$xc + 0.13}] [expr {$yc + $hw - 0.15}]
+                via1 [expr {$xc - 0.13}] [expr {$yc + $hw - $inv_bar - $bar_drop + 0.1}] [expr {$xc + 0.13}] [expr {$yc + $hw - $bar_drop - 0.1}]
             } else {
                 via1 [expr {$xc - 0.13}] [expr {$yc - $hw + 0.15}] [expr {$xc + 0.13}] [expr {$yc - $hw + $inv_bar - 0.1}]
             }
@@ -384,9 +385,9 @@ foreach {name x phase input} $inverters {
     via1 [expr {$riser + 0.12}] [expr {$tap_lo + 0.17}] [expr {$riser + 0.38}] [expr {$tap_hi - 0.17}]
 
     # PMOS output up to the NMOS output on metal 3
-    rect m3 [expr {$x - 1.05}] [expr {$y_p + $hp - $inv_bar + 0.05}] [expr {$x + 1.05}] [expr {$y_n + $hn - 0.05}]
-    via2 [expr {$x - 1.0}] [expr {$y_p + $hp - $inv_bar + 0.1}] [expr {$x + 1.0}] [expr {$y_p + $hp - 0.1}]
-    via2 [expr {$x - 1.0}] [expr {$y_n + $hn - $inv_bar + 0.1}] [expr {$x + 1.0}] [expr {$y_n + $hn - 0.1}]
+    rect m3 [expr {$x - 1.05}] [expr {$y_p + $hp - $inv_bar - $bar_drop + 0.05}] [expr {$x + 1.05}] [expr {$y_n + $hn - $bar_drop - 0.05}]
+    via2 [expr {$x - 1.0}] [expr {$y_p + $hp - $inv_bar - $bar_drop + 0.1}] [expr {$x + 1.0}] [expr {$y_p + $hp - $bar_drop - 0.1}]
+    via2 [expr {$x - 1.0}] [expr {$y_n + $hn - $inv_bar - $bar_drop + 0.1}] [expr {$x + 1.0}] [expr {$y_n + $hn - $bar_drop - 0.1}]
 }
 
 # input buses between the NMOS and PMOS rows
@@ -403,7 +404,7 @@ foreach {x phase} $drive_points {
     } else {
         set mid [expr {-$h - ($outer_lo + $outer_hi) / 2.0}]
     }
-    rect m2 [expr {$x - 0.15}] [expr {$y_n + $hn - $inv_bar + 0.1}] [expr {$x + 0.15}] [expr {$y_via + 0.18}]
+    rect m2 [expr {$x - 0.1}] [expr {$y_n + $hn - $inv_bar + 0.1}] [expr {$x + 0.1}] [expr {$y_via + 0.18}]
     via1 [expr {$x - 0.13}] [expr {$y_via - 0.13}] [expr {$x + 0.13}] [expr {$y_via + 0.13}]
     rect m1 [expr {$x - 0.13}] [expr {$y_via - 0.16}] [expr {$x + 0.13}] [expr {$mid + 0.16}]
     via1 [expr {$x - 0.13}] [expr {$mid - 0.13}] [expr {$x + 0.13}] [expr {$mid + 0.13}]
