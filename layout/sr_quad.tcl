@@ -12,20 +12,30 @@ set inv_n_nf 10
 # Gate RC of one 2.5 um finger contacted at one end: poly at 48 ohm/sq over
 # 17 squares is 800 ohm, R/3 = 270 ohm distributed, and with about 4.5 fF of
 # gate and overlap capacitance the time constant is 1.2 ps. The li bar in
-# front of the fingers (12 ohm/sq, 1 um tall, a landing every 1.92 um) adds
-# under 0.1 ps.
-# Gate straps: metal 2, 0.6 um wide, 0.21 ohm/um. The straps on the inverter
-# side are driven at four points each. The far straps are fed through the
-# joins at both ends and carry the top-contacted half of the gates, 32
-# fingers or about 140 fF: 15 ohm end to end gives RC/8 = 0.3 ps at their
-# centre, and the 11 um (lo_p) or 23 um (lo_n) from the outer drive point to
-# the join adds 0.3 or 0.7 ps.
+# front of the fingers is 0.31 um tall (39 ohm/um) with a landing every
+# 1.92 um, so no contact is more than 0.72 um (28 ohm) from a landing, which
+# adds about 0.1 ps.
+# Gate straps: metal 2, 0.4 um wide, 0.31 ohm/um, 70 um long. The straps on
+# the inverter side are driven at four points each. The far straps are fed
+# through the joins at both ends and carry the top-contacted half of the
+# gates, 32 fingers or about 140 fF: 22 ohm end to end gives RC/8 = 0.4 ps at
+# their centre, and the 8 um (lo_p) or 24 um (lo_n) from the outer drive
+# point to the join adds 0.4 or 1.0 ps. The delay is the far fingers' own and
+# stays out of the extraction, which carries no resistance.
 # Signal straps: metal 3 at 0.047 ohm/sq, 3 um wide and 65 um long, 1.0 ohm
 # end to end and 0.5 ohm from the pin at the centre to either end, the same
 # for both nets of a port. Each source or drain column adds metal 1 in series
-# with its own two fingers (0.3 um wide for 3.6 um, then 0.6 um wide): 1.6
-# ohm to the near strap and 2.3 ohm to the far one, about 1% of the 190 ohm
-# of two fingers, or 0.09 and 0.13 ohm for a whole switch terminal.
+# with its own two fingers (0.2 um wide for 3.6 um, then 0.6 um wide): 2.4
+# ohm to the near strap and 3.1 ohm to the far one, 1.2 and 1.6% of the 190
+# ohm of two fingers, or 0.14 and 0.18 ohm for a whole switch terminal.
+# Last stage bars: metal 2, 1 um tall and 9.8 um long on the PMOS, tapped at
+# the centre by the 2.1 um metal 3 riser, about 0.1 ohm, under 1% of the
+# half's on-resistance.
+# LO wiring in Magic's extraction (`make extract`): of the 127 fF on lo_p, 37
+# fF goes to vddlo, and nearly all of it lies between the interleaved drain
+# and source columns (metal 1 and li) of the two PMOS halves. That part, and
+# the NMOS's share of the 35 fF to vss, is set by the devices' width and the
+# generator's column pitch rather than by the wiring.
 
 set pitch 0.48                          ;# finger pitch of the kit's generator at L 0.15
 set island_gap 1.2                      ;# column to column, where neighbours share no net
