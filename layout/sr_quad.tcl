@@ -160,7 +160,7 @@ set mcon_near 0.33
 set land_near 0.27
 set inner_lo 0.6                        ;# gate straps, metal 2
 set inner_hi 1.0
-set outer_lo 2.0
+set outer_lo 2.0                        ;# 1 um from the inner strap, since lo_p to lo_n counts twice
 set outer_hi 2.4
 set wide_from 3.6                       ;# columns widen past the landings and jumpers
 set ring_lo 3.05
@@ -189,7 +189,10 @@ proc span {side a b} {
 }
 
 # INVERTER PLACES
-# lo_n halves inside, lo_p halves outside, mirrored about x = 0
+# lo_n halves inside, lo_p halves outside, mirrored about x = 0. Each sits on
+# a boundary between halves of opposite IF nets (B|D, A|C), so that its two
+# drive wires pass one if_qp and one if_qn column pair and the IF nets stay
+# balanced.
 set inv_half [expr {max($inv_p_nf, $inv_n_nf) * $pitch / 2.0}]
 set inv_left [expr {$inv_half + 0.8}]
 set inv_right [expr {max($inv_half + 0.3, $inv_n_nf * $pitch / 2.0 + 1.14)}]
