@@ -242,11 +242,10 @@ foreach {name xh gate drain source} $halves {
         rect li $bar_left $y1 $bar_right $y2
         if {$gate eq $inner_net($side)} {
             set strap_mid [expr {($inner_lo + $inner_hi) / 2.0}]
-            set land_far [expr {$strap_mid + 0.215}]
         } else {
             set strap_mid [expr {($outer_lo + $outer_hi) / 2.0}]
-            set land_far [expr {$strap_mid + 0.215}]
         }
+        set land_far [expr {$strap_mid + 0.215}]
         foreach k $landings {
             set x [column $xh $switch_nf $k]
             lassign [span $side $mcon_near [expr {$mcon_near + 0.17}]] y1 y2
