@@ -12,20 +12,30 @@ set inv_n_nf 10
 # Gate RC of one 2.5 um finger contacted at one end: poly at 48 ohm/sq over
 # 17 squares is 800 ohm, R/3 = 270 ohm distributed, and with about 4.5 fF of
 # gate and overlap capacitance the time constant is 1.2 ps. The li bar in
-# front of the fingers (12 ohm/sq, 1 um tall, a landing every 1.92 um) adds
-# under 0.1 ps.
-# Gate straps: metal 2, 0.6 um wide, 0.21 ohm/um. The straps on the inverter
-# side are driven at four points each. The far straps are fed through the
-# joins at both ends and carry the top-contacted half of the gates, 32
-# fingers or about 140 fF: 15 ohm end to end gives RC/8 = 0.3 ps at their
-# centre, and the 11 um (lo_p) or 23 um (lo_n) from the outer drive point to
-# the join adds 0.3 or 0.7 ps.
+# front of the fingers is 0.31 um tall (39 ohm/um) with a landing every
+# 1.92 um, so no contact is more than 0.72 um (28 ohm) from a landing, which
+# adds about 0.1 ps.
+# Gate straps: metal 2, 0.4 um wide, 0.31 ohm/um, 70 um long. The straps on
+# the inverter side are driven at four points each. The far straps are fed
+# through the joins at both ends and carry the top-contacted half of the
+# gates, 32 fingers or about 140 fF: 22 ohm end to end gives RC/8 = 0.4 ps at
+# their centre, and the 8 um (lo_p) or 24 um (lo_n) from the outer drive
+# point to the join adds 0.4 or 1.0 ps. The delay is the far fingers' own and
+# stays out of the extraction, which carries no resistance.
 # Signal straps: metal 3 at 0.047 ohm/sq, 3 um wide and 65 um long, 1.0 ohm
 # end to end and 0.5 ohm from the pin at the centre to either end, the same
 # for both nets of a port. Each source or drain column adds metal 1 in series
-# with its own two fingers (0.3 um wide for 3.6 um, then 0.6 um wide): 1.6
-# ohm to the near strap and 2.3 ohm to the far one, about 1% of the 190 ohm
-# of two fingers, or 0.09 and 0.13 ohm for a whole switch terminal.
+# with its own two fingers (0.2 um wide for 3.6 um, then 0.6 um wide): 2.4
+# ohm to the near strap and 3.1 ohm to the far one, 1.2 and 1.6% of the 190
+# ohm of two fingers, or 0.14 and 0.18 ohm for a whole switch terminal.
+# Last stage bars: metal 2, 1 um tall and 9.8 um long on the PMOS, tapped at
+# the centre by the 2.1 um metal 3 riser, about 0.1 ohm, under 1% of the
+# half's on-resistance.
+# LO wiring in Magic's extraction (`make extract`): of the 127 fF on lo_p, 37
+# fF goes to vddlo, and nearly all of it lies between the interleaved drain
+# and source columns (metal 1 and li) of the two PMOS halves. That part, and
+# the NMOS's share of the 35 fF to vss, is set by the devices' width and the
+# generator's column pitch rather than by the wiring.
 
 set pitch 0.48                          ;# finger pitch of the kit's generator at L 0.15
 set island_gap 1.2                      ;# column to column, where neighbours share no net
@@ -145,13 +155,13 @@ foreach x [list [expr {-$x_dummy}] $x_dummy] {
 # VERTICAL PLAN
 # offsets from the edge of the switch diffusion, the same above and below
 set bar_near 0.19                       ;# li bar in front of the poly contacts
-set bar_far 1.19
-set mcon_near 0.85
-set land_near 0.79
-set inner_lo 1.25                       ;# gate straps, metal 2
-set inner_hi 1.85
-set outer_lo 2.3
-set outer_hi 2.9
+set bar_far 0.5
+set mcon_near 0.33
+set land_near 0.27
+set inner_lo 0.6                        ;# gate straps, metal 2
+set inner_hi 1.0
+set outer_lo 2.0                        ;# 1 um from the inner strap, since lo_p to lo_n counts twice
+set outer_hi 2.4
 set wide_from 3.6                       ;# columns widen past the landings and jumpers
 set ring_lo 3.05
 set ring_hi 3.46
@@ -179,12 +189,15 @@ proc span {side a b} {
 }
 
 # INVERTER PLACES
-# lo_n halves inside, lo_p halves outside, mirrored about x = 0
+# lo_n halves inside, lo_p halves outside, mirrored about x = 0. Each sits on
+# a boundary between halves of opposite IF nets (B|D, A|C), so that its two
+# drive wires pass one if_qp and one if_qn column pair and the IF nets stay
+# balanced.
 set inv_half [expr {max($inv_p_nf, $inv_n_nf) * $pitch / 2.0}]
 set inv_left [expr {$inv_half + 0.8}]
 set inv_right [expr {max($inv_half + 0.3, $inv_n_nf * $pitch / 2.0 + 1.14)}]
-set x_inv_n 10.0
-set x_inv_p [expr {$x_inv_n + $inv_left + $inv_right + 0.6}]
+set x_inv_n $half_span
+set x_inv_p [expr {$x_c1 + $half_span / 2.0}]
 set inverters [list \
     IPA [expr {-$x_inv_p}] lo_p lo_dp \
     INA [expr {-$x_inv_n}] lo_n lo_dn \
@@ -229,17 +242,16 @@ foreach {name xh gate drain source} $halves {
         rect li $bar_left $y1 $bar_right $y2
         if {$gate eq $inner_net($side)} {
             set strap_mid [expr {($inner_lo + $inner_hi) / 2.0}]
-            set land_far $inner_hi
         } else {
             set strap_mid [expr {($outer_lo + $outer_hi) / 2.0}]
-            set land_far $outer_hi
         }
+        set land_far [expr {$strap_mid + 0.215}]
         foreach k $landings {
             set x [column $xh $switch_nf $k]
             lassign [span $side $mcon_near [expr {$mcon_near + 0.17}]] y1 y2
             mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
             lassign [span $side $land_near $land_far] y1 y2
-            rect m1 [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
+            rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
             lassign [span $side [expr {$strap_mid - 0.13}] [expr {$strap_mid + 0.13}]] y1 y2
             via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         }
@@ -247,17 +259,17 @@ foreach {name xh gate drain source} $halves {
 }
 
 # gate straps, joined at both ends on metal 3
-set strap_left [expr {-$x_dummy - 0.9}]
-set strap_right [expr {$x_dummy + 0.9}]
+set strap_left [expr {-$x_dummy - 1.2}]
+set strap_right [expr {$x_dummy + 1.2}]
 foreach side {1 -1} {
     foreach {lo hi} [list $inner_lo $inner_hi $outer_lo $outer_hi] {
         lassign [span $side $lo $hi] y1 y2
         rect m2 $strap_left $y1 $strap_right $y2
     }
 }
-foreach {x phase} [list [expr {-$x_dummy - 0.45}] lo_p [expr {-$x_dummy + 0.45}] lo_n \
-                        [expr {$x_dummy - 0.45}] lo_n [expr {$x_dummy + 0.45}] lo_p] {
-    rect m3 [expr {$x - 0.3}] [expr {-$h - $outer_hi}] [expr {$x + 0.3}] [expr {$h + $outer_hi}]
+foreach {x phase} [list [expr {-$x_dummy - 0.9}] lo_p [expr {-$x_dummy + 0.4}] lo_n \
+                        [expr {$x_dummy - 0.4}] lo_n [expr {$x_dummy + 0.9}] lo_p] {
+    rect m3 [expr {$x - 0.2}] [expr {-$h - $outer_hi}] [expr {$x + 0.2}] [expr {$h + $outer_hi}]
     foreach side {1 -1} {
         if {$phase eq $inner_net($side)} {
             set mid [expr {($inner_lo + $inner_hi) / 2.0}]
@@ -282,7 +294,7 @@ foreach {name xh gate drain source} $halves {
             set net $source
         }
         lassign [span $side 0 $wide_from] y1 y2
-        rect m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        rect m1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
         lassign [span $side $wide_from [expr {$far_hi - 0.3}]] y1 y2
         rect m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
         if {$net eq $near_net($side)} {
@@ -329,6 +341,8 @@ set ntap_hi [expr {$y_p - $hp - 0.9}]
 set ntap_lo [expr {$ntap_hi - 0.6}]
 set bus_p_hi [expr {$y_n - $hn - 0.35}]
 set bus_n_hi [expr {$y_n - $hn - 1.15}]
+set inv_bar 1.0                         ;# drain and source bars, metal 2
+set bar_drop 0.25                       ;# drain bar held off the gate bar
 
 # tap row, tied to the ring's sides
 tap_strip psd psc [expr {-$ring_out}] $tap_lo $ring_out $tap_hi 1
@@ -360,25 +374,19 @@ foreach {name x phase input} $inverters {
     set bus_hi [expr {$input eq "lo_dp" ? $bus_p_hi : $bus_n_hi}]
     via1 [expr {$strap_x - 0.13}] [expr {$bus_hi - 0.38}] [expr {$strap_x + 0.13}] [expr {$bus_hi - 0.12}]
 
-    # outputs on odd columns, supplies on even ones
-    rect m2 $n_left [expr {$y_n + 0.1}] $n_right [expr {$y_n + $hn}]
-    rect m2 $n_left [expr {$y_n - $hn}] $n_right [expr {$y_n - 0.1}]
-    rect m2 $p_left [expr {$y_p + 0.15}] $p_right [expr {$y_p + $hp}]
-    rect m2 $p_left $ntap_lo $p_right [expr {$y_p - 0.15}]
-    for {set k 0} {$k <= $inv_n_nf} {incr k} {
-        set xc [column $x $inv_n_nf $k]
-        if {$k % 2} {
-            via1 [expr {$xc - 0.13}] [expr {$y_n + 0.25}] [expr {$xc + 0.13}] [expr {$y_n + $hn - 0.15}]
-        } else {
-            via1 [expr {$xc - 0.13}] [expr {$y_n - $hn + 0.15}] [expr {$xc + 0.13}] [expr {$y_n - 0.25}]
-        }
-    }
-    for {set k 0} {$k <= $inv_p_nf} {incr k} {
-        set xc [column $x $inv_p_nf $k]
-        if {$k % 2} {
-            via1 [expr {$xc - 0.13}] [expr {$y_p + 0.3}] [expr {$xc + 0.13}] [expr {$y_p + $hp - 0.15}]
-        } else {
-            via1 [expr {$xc - 0.13}] [expr {$y_p - $hp + 0.15}] [expr {$xc + 0.13}] [expr {$y_p - 0.3}]
+    # outputs on odd columns along the top edge, supplies on even ones along the bottom
+    rect m2 $n_left [expr {$y_n + $hn - $inv_bar - $bar_drop}] $n_right [expr {$y_n + $hn - $bar_drop}]
+    rect m2 $n_left [expr {$y_n - $hn}] $n_right [expr {$y_n - $hn + $inv_bar}]
+    rect m2 $p_left [expr {$y_p + $hp - $inv_bar - $bar_drop}] $p_right [expr {$y_p + $hp - $bar_drop}]
+    rect m2 $p_left $ntap_lo $p_right [expr {$y_p - $hp + $inv_bar}]
+    foreach {nf yc hw} [list $inv_n_nf $y_n $hn $inv_p_nf $y_p $hp] {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xc [column $x $nf $k]
+            if {$k % 2} {
+                via1 [expr {$xc - 0.13}] [expr {$yc + $hw - $inv_bar - $bar_drop + 0.1}] [expr {$xc + 0.13}] [expr {$yc + $hw - $bar_drop - 0.1}]
+            } else {
+                via1 [expr {$xc - 0.13}] [expr {$yc - $hw + 0.15}] [expr {$xc + 0.13}] [expr {$yc - $hw + $inv_bar - 0.1}]
+            }
         }
     }
     via1 [expr {$p_left + 0.1}] [expr {$ntap_lo + 0.17}] [expr {$p_right - 0.1}] [expr {$ntap_hi - 0.17}]
@@ -389,9 +397,9 @@ foreach {name x phase input} $inverters {
     via1 [expr {$riser + 0.12}] [expr {$tap_lo + 0.17}] [expr {$riser + 0.38}] [expr {$tap_hi - 0.17}]
 
     # PMOS output up to the NMOS output on metal 3
-    rect m3 [expr {$x - 1.05}] [expr {$y_p + 0.35}] [expr {$x + 1.05}] [expr {$y_n + $hn - 0.2}]
-    via2 [expr {$x - 1.0}] [expr {$y_p + 0.4}] [expr {$x + 1.0}] [expr {$y_p + $hp - 0.3}]
-    via2 [expr {$x - 1.0}] [expr {$y_n + 0.35}] [expr {$x + 1.0}] [expr {$y_n + $hn - 0.25}]
+    rect m3 [expr {$x - 1.05}] [expr {$y_p + $hp - $inv_bar - $bar_drop + 0.05}] [expr {$x + 1.05}] [expr {$y_n + $hn - $bar_drop - 0.05}]
+    via2 [expr {$x - 1.0}] [expr {$y_p + $hp - $inv_bar - $bar_drop + 0.1}] [expr {$x + 1.0}] [expr {$y_p + $hp - $bar_drop - 0.1}]
+    via2 [expr {$x - 1.0}] [expr {$y_n + $hn - $inv_bar - $bar_drop + 0.1}] [expr {$x + 1.0}] [expr {$y_n + $hn - $bar_drop - 0.1}]
 }
 
 # input buses between the NMOS and PMOS rows
@@ -400,17 +408,17 @@ set bus_right [expr {$x_inv_p - $inv_half - 0.2}]
 rect m2 $bus_left [expr {$bus_p_hi - 0.5}] $bus_right $bus_p_hi
 rect m2 $bus_left [expr {$bus_n_hi - 0.5}] $bus_right $bus_n_hi
 
-# drive wires: metal 2 up to the strap side, metal 1 under the outer strap
+# drive wires: metal 2 up to the strap side, metal 1 from there to the strap
 foreach {x phase} $drive_points {
     set y_via [expr {-$h - $outer_hi - 0.32}]
-    rect m2 [expr {$x - 0.15}] [expr {$y_n + 0.5}] [expr {$x + 0.15}] [expr {$y_via + 0.18}]
-    via1 [expr {$x - 0.13}] [expr {$y_via - 0.13}] [expr {$x + 0.13}] [expr {$y_via + 0.13}]
-    rect m1 [expr {$x - 0.18}] [expr {$y_via - 0.13}] [expr {$x + 0.18}] [expr {-$h - 1.37}]
     if {$phase eq $inner_net(-1)} {
         set mid [expr {-$h - ($inner_lo + $inner_hi) / 2.0}]
     } else {
         set mid [expr {-$h - ($outer_lo + $outer_hi) / 2.0}]
     }
+    rect m2 [expr {$x - 0.1}] [expr {$y_n + $hn - $inv_bar + 0.1}] [expr {$x + 0.1}] [expr {$y_via + 0.18}]
+    via1 [expr {$x - 0.13}] [expr {$y_via - 0.13}] [expr {$x + 0.13}] [expr {$y_via + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y_via - 0.16}] [expr {$x + 0.13}] [expr {$mid + 0.16}]
     via1 [expr {$x - 0.13}] [expr {$mid - 0.13}] [expr {$x + 0.13}] [expr {$mid + 0.13}]
 }
 
