@@ -244,3 +244,25 @@ With the replicas on the lvt converter the balun runs at 1.00 to 2.03 mA (common
 2.44 mA before (`signoff sim ... lo_path --samples 0`, schematic). The spread left is process:
 about 0.75x at ss and 1.35x at ff. The limiter's input common mode moved with it, and the worst of
 eight skew samples at ss_cold rose from 5.35 to 7.79 ps.
+
+## Quad layout: LO rise still above 60 ps at the slow corners
+
+The extracted lo_p and lo_n carried 159 fF of wiring, and the extracted rises at the gates were
+66.8 ps at ss_cold and 65.7 ps at ss_hot against the 60 ps that the plan assumes
+(`signoff sim signoff/spruce_ring.toml lo_path --corner ss_cold,ss_hot,tt --samples 0 -j 2`).
+The last stage's drain and source bars became 1 um strips along the device edges, the gate straps
+0.4 um wide and 1 um apart, the li gate bar 0.31 um tall, and the landings, signal columns and
+drive wires narrower. The wiring fell to 127 fF (lo_p) and 128 fF (lo_n), and the rises to 63.8 ps
+at ss_cold, 62.8 ps at ss_hot and 48.0 ps at tt (extracted, same command). Each last-stage half
+now sits on a boundary between switch halves of opposite IF nets, where before every drive wire
+ran beside if_qn columns. if_qp and if_qn are now 76.6 and 77.1 fF against 78.0 and 88.7 fF, and
+the isolation rose from 76.4 to 83.4 dB at ss_cold.
+
+The rise falls about 0.1 ps per fF, so 60 ps would need about 89 fF. About 66 fF a phase lies
+between the interleaved drain and source columns of the last stage itself (37 fF to vddlo from the
+PMOS), and about 30 fF in the switches' gate contact rows. Both are set by the device widths and
+the generator's column pitch, not by the wiring. Drawing the inverters' drain and source metal over
+only part of each column halved that share in the extraction, but it moves current into li that
+the capacitance-only extraction does not see, so it was not kept. The remaining 3 to 4 ps needs a
+change in the schematic (the last stage's strength or the switches' gate load), and the edge
+stays open in signoff/pending.
