@@ -24,15 +24,18 @@ and says whether that test exists in the project now.
      - Current-sensing start-up in sr_bias: a long-L lvt PMOS diode pulls the sense node up, a
        mirror of the core current pulls it down, and the node gates the injection device.
      - startup bench at four ramps and four corners in CI, rows startup and startup_release
-       (exists). Crossings: not run yet.
+       (exists). startup at 10 ns and 10 us at the eleven crossings in `make crossings` (exists,
+       doc/crossings.md).
    * - R2
      - With ratio = V_R(end)/V_R(.op), a core stuck at zero in both runs reads about 1, and a leg
        stuck on reads 1.00 with a wrong bias.
      - serious
      - The .op takes .nodeset on the designed state, ratio is 0 when V_R at .op is under 10 mV,
        and leg_pct is printed and locked.
-     - Planted fault start_leg_open must fail spec:startup (exists). One run of the deck with the
-       leg open is recorded in doc/failures.md.
+     - Planted fault start_sense_on_vss (leg held on) fails spec:startup_release at every corner
+       (exists). The planted fault start_leg_open no longer fails spec:startup, because the core
+       now starts without its leg, and stands in signoff/pending. Both runs are recorded in
+       doc/failures.md.
    * - R3
      - The balun's common-mode second harmonic widens both high phases when single-ended
        inverters slice each output at its own mean, giving 20 to 44 ps of skew at tt.
@@ -45,8 +48,8 @@ and says whether that test exists in the project now.
        2.5 sigma. With 1.5 ps an inverter, ss_cold fails in about half of the seed sets.
      - serious
      - Budget of 3 ps systematic and sigma <= 1.2 ps an inverter, with wider early stages.
-     - lo_skew row with 8 samples at every corner (exists). 30-sample run at ss_cold: not run
-       yet.
+     - lo_skew row with 8 samples at every corner (exists). `make skew30` at ss_cold and at
+       ss_cold with the LO at +3 dBm, the largest worst sample of eight (exists, doc/crossings.md).
    * - R5
      - A last LO stage of N 24 um into 330 fF gives 135 to 200 ps edges at ss_hot against the
        60 ps that R_on, IIP3 and skew assume.
@@ -73,14 +76,16 @@ and says whether that test exists in the project now.
      - At 8 mA, 64 mS and R_S 11 ohm the cascade is +12.1 dBm at tt and +10.2 dBm at ss_cold.
      - serious
      - 300 ohm IF termination, gm R_S about 1, Vov 0.25 V, bias devices of the pair's width bin.
-     - iip3 row at every corner (exists). Buffer-alone runs at the crossings: not run yet.
+     - iip3 row at every corner (exists). buffer_two_tone at the eleven crossings in
+       `make crossings` (exists, doc/crossings.md).
    * - R9
      - Under constant gm the current spreads 2.1 times, and at ss, 1.62 V, 85 C with low
        resistors the pair enters triode.
      - serious
      - Load drop 0.45 V at tt with 40% of each side's current from PMOS bleed sources.
-     - two_tone and function at every corner (exist); two_tone prints the pair's least
-       Vds - Vdsat over the window as pair_headroom_v (exists). Crossings: not run yet.
+     - two_tone and function at every corner (exist); two_tone prints the least Vds - Vdsat
+       over the window of the pair, its tail and the bleed sources, and the pair's Vov (exists).
+       two_tone and function at the eleven crossings in `make crossings` (exists).
    * - R10
      - Q 20 windings lose more than the 0.5 dB booked for the fixture.
      - moderate
@@ -167,3 +172,41 @@ the buffer more linear.
      - The gate RC by hand in layout/sr_quad.tcl (1.2 ps a finger); the extracted lo_p and lo_n
        wiring within 2% of each other; lo_path without mismatch on the extracted core at tt beside
        the schematic's (exists, figures in the README).
+
+Cases from a second reading of the plan
+---------------------------------------
+
+Two more cases were reported from a reading of the plan and the specification, with nothing
+simulated. Each was run on the circuit as it then stood, in the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R19
+     - The constant-gm bias spreads the IF pair's current over corners, so the worst IIP3 can sit
+       at a crossing that no locked corner reaches, and no row measures it there. The case named
+       ff, -40 C and high resistors. On the schematic of the first cut, two_tone gave +14.45 dBm
+       at ff_cold_high but +10.54 dBm at sf_cold, below ss_cold's +11.18 dBm, because the
+       intercept follows the pair's current more than its Vov.
+     - serious
+     - The IF tail and the bias replicas take their current from an lvt converter that holds it
+       over temperature (0.75 to 1.35 times tt over process). sf_cold is kept as a corner of
+       signoff/spruce_ring.toml.
+     - iip3 and gain rows at sf_cold in CI (exists); two_tone at every crossing in
+       `make crossings` (exists).
+   * - R20
+     - vdda and vddlo may each sit anywhere in 1.62 to 1.98 V, but every bench fed both from one
+       source, so a balun on 1.98 V driving a limiter on 1.62 V was never simulated.
+     - moderate
+     - Every whole-circuit deck feeds vddlo from its own parameter, and the two split-supply
+       crossings run with it. The failure itself did not occur: the limiter's outputs reach the
+       slicers through coupling capacitors and the slicers bias themselves at their trip point.
+     - lo_path with eight samples, two_tone and function at split_a_high and split_lo_high in
+       `make crossings` (exists): duty 49.0 to 51.0% and 48.2 to 51.8%, skew at most 1.61 and
+       0.95 ps.

@@ -59,6 +59,26 @@ python3 -m spruce.crossings build/crossings --bench ...
   its own input at fs_hot, which refers to about +14.7 dBm at the RF terminals through the 4.6 dB
   in front of it. The whole circuit reads +13.79 dBm there.
 
+## Skew over thirty mismatch samples
+
+The worst of the eight fixed-seed samples was largest at ss_cold (6.39 ps with the LO at 0 dBm and
+7.28 ps with it at +3 dBm; no crossing came above 4.82 ps). `make skew30` ran thirty samples
+there on the extracted quad, and the same bench was run once more with the LO at +3 dBm:
+
+```
+signoff sim signoff/crossings/spruce_ring_crossings.toml lo_path --corner ss_cold --samples 30
+signoff sim signoff/crossings/spruce_ring_crossings.toml lo_path --corner ss_cold --samples 30 --at lo_dbm=3
+```
+
+| LO | Samples | Mean skew | Sigma | Worst sample | Least isolation |
+|---|---|---|---|---|---|
+| 0 dBm | 30 | 3.13 ps | 1.75 ps | 6.62 ps (sample 27) | 74.2 dB |
+| +3 dBm | 30 | 3.95 ps | 1.66 ps | 7.28 ps (sample 1) | 75.6 dB |
+
+The mean and sigma are taken over the thirty samples' figures in signoff's spec/values.csv. The
+worst sample of thirty lies 2.0 and 2.0 sigma above the mean, well inside the 15 ps limit, so the
+eight-sample row at ss_cold is not sitting on a lucky draw.
+
 ## Tables
 
 The tables below were written by `python3 -m spruce.crossings` from the run folders of that

@@ -266,3 +266,19 @@ only part of each column halved that share in the extraction, but it moves curre
 the capacitance-only extraction does not see, so it was not kept. The remaining 3 to 4 ps needs a
 change in the schematic (the last stage's strength or the switches' gate load), and the edge
 stays open in signoff/pending.
+
+## Core starts without its start-up leg
+
+Once the replica sources moved from pg to the lvt converter's own diode, the planted fault
+start_leg_open (the injection device's drain left open) no longer failed spec:startup. The whole
+CI run caught no item, and `signoff sim ... startup --corner ss_cold --at ramp=10n,10u` on a copy
+with the patch gave ratio 1.0000 at ss_cold, where the same fault on the design before that change
+gave 8.3e-5 and 4.7e-5. The gates of M7, M8 and M9 had tied pg to vdda through about 100 um of
+PMOS gate, which held the core's PMOS off while the supply ramped. Without them pg lags the ramp
+and the core starts by itself at every corner and ramp. Nothing in the design was put back to
+catch the fault, which stays in signoff/pending as a listed miss. A second slip in the same
+circuit, the sense device's gate labelled vss (tests/faults/start_sense_on_vss.patch), holds the
+leg on: leg_pct reads 41 to 63% and the ratio 0.77 to 0.99 over tt, ss_cold, ss_hot, ff_hot and
+sf_cold at 10 ns and 10 us, so spec:startup_release fails at every corner. A leg moved from pg to
+ng (the neighbouring label) was tried first and failed nothing, because the core overpowers the
+1 um injection device and then turns it off.
