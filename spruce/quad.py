@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import tones, two_tone, waves
+from . import two_tone, waves
 
 
 def figures(time, if_volts, source_volts, f1, f2, lo, source_dbm, if_ohms=300.0, source_ohms=200.0):
@@ -11,12 +11,12 @@ def figures(time, if_volts, source_volts, f1, f2, lo, source_dbm, if_ohms=300.0,
 
     The gain is read at the IF of f1 alone, so that a bench can put that tone at the band centre.
     """
-    found = two_tone.figures(time, if_volts, source_volts, f1, f2, lo, source_dbm, if_ohms, source_ohms)
-    available = source_dbm - found["fixture_loss_db"]
-    at_if, _ = tones.fit(time, if_volts, tones.mixing_frequencies((f1, f2), lo))
+    level = two_tone.levels(time, if_volts, source_volts, f1, f2, lo, if_ohms, source_ohms)
+    found = two_tone.summary(level, source_dbm)
+    available = level["available"]
     return {
         "iip3_dbm": found["iip3_dbm"],
-        "gain_db": tones.dbm(tones.nearest(at_if, abs(f1 - lo)), if_ohms) - available,
+        "gain_db": level["fundamental"][0] - available,
         "available_dbm": available,
         "im3_low_dbm": found["im3_low_dbm"],
         "im3_high_dbm": found["im3_high_dbm"],

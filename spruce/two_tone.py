@@ -6,16 +6,24 @@ import sys
 from . import tones, waves
 
 
-def figures(time, if_volts, fixture_volts, f1, f2, lo, source_dbm=-10.0, if_ohms=200.0, fixture_ohms=200.0):
-    """IIP3, gain and fixture loss from the IF load and the terminated fixture copy, each a differential voltage."""
+def levels(time, if_volts, fixture_volts, f1, f2, lo, if_ohms=200.0, fixture_ohms=200.0):
+    """Available power from the terminated fixture copy, and the IF fundamentals and IM3 products, in dBm."""
     rf = (f1, f2)
     at_if, if_residual = tones.fit(time, if_volts, tones.mixing_frequencies(rf, lo))
     at_fixture, _ = tones.fit(time, fixture_volts, tones.mixing_frequencies(rf, 0.0, rf_order=3, lo_order=0))
     delivered = [tones.dbm(tones.nearest(at_fixture, f), fixture_ohms) for f in rf]
-    available = sum(delivered) / 2
-    fundamental = [tones.dbm(tones.nearest(at_if, abs(f - lo)), if_ohms) for f in rf]
-    products = [tones.dbm(tones.nearest(at_if, abs(2 * f1 - f2 - lo)), if_ohms),
-                tones.dbm(tones.nearest(at_if, abs(2 * f2 - f1 - lo)), if_ohms)]
+    return {
+        "available": sum(delivered) / 2,
+        "fundamental": [tones.dbm(tones.nearest(at_if, abs(f - lo)), if_ohms) for f in rf],
+        "products": [tones.dbm(tones.nearest(at_if, abs(2 * f1 - f2 - lo)), if_ohms),
+                     tones.dbm(tones.nearest(at_if, abs(2 * f2 - f1 - lo)), if_ohms)],
+        "if_residual": if_residual,
+    }
+
+
+def summary(level, source_dbm=-10.0):
+    """IIP3, gain and fixture loss from the levels of one record."""
+    available, fundamental, products = level["available"], level["fundamental"], level["products"]
     # Each product is read against the fundamental beside it: 2 f1 - f2 with f1, 2 f2 - f1 with f2.
     intercepts = [available + (fund - product) / 2 for fund, product in zip(fundamental, products)]
     return {
@@ -24,8 +32,13 @@ def figures(time, if_volts, fixture_volts, f1, f2, lo, source_dbm=-10.0, if_ohms
         "fixture_loss_db": source_dbm - available,
         "im3_low_dbm": products[0],
         "im3_high_dbm": products[1],
-        "if_residual_mv": 1e3 * if_residual,
+        "if_residual_mv": 1e3 * level["if_residual"],
     }
+
+
+def figures(time, if_volts, fixture_volts, f1, f2, lo, source_dbm=-10.0, if_ohms=200.0, fixture_ohms=200.0):
+    """IIP3, gain and fixture loss from the IF load and the terminated fixture copy, each a differential voltage."""
+    return summary(levels(time, if_volts, fixture_volts, f1, f2, lo, if_ohms, fixture_ohms), source_dbm)
 
 
 def headroom(margins):
