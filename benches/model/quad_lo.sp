@@ -1,0 +1,40 @@
+* QUAD AND LO PATH IN THE WHOLE CIRCUIT
+* At 0 dBm a tone the quad is past its cubic range (its IM3 falls by 32 dB from 0 to -6 dBm), and the model
+* fitted there put the chain's IIP3 2.9 dB low. At -6 dBm the IM3 products stand 28 dB above the fit's
+* floor, which the runner checks. Both from the model bench at tt on the extracted quad.
+.param lo_dbm = 0 f_lo = 732.5e6
+.param f_rf1 = 892.5e6 f_rf2 = 912.5e6 rf_dbm = -6
+.param rf_emf = {2 * sqrt(2 * 200 * 1e-3 * 10 ** (rf_dbm / 10))}
+
+.include ../harness.inc
+
+* RF, TWO TONES FROM 100 OHM A SIDE
+vrf_p1 src_p1 0 dc 0 sin(0 {rf_emf / 2} {f_rf1})
+vrf_p2 src_p src_p1 dc 0 sin(0 {rf_emf / 2} {f_rf2})
+rrf_p src_p rf_p 100
+vrf_n1 src_n1 0 dc 0 sin(0 {-rf_emf / 2} {f_rf1})
+vrf_n2 src_n src_n1 dc 0 sin(0 {-rf_emf / 2} {f_rf2})
+rrf_n src_n rf_n 100
+
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7
+.tran 2p 80n 0 2p
+.save v(rf_p) v(rf_n) i(vrf_p2) i(vrf_n2) v(xdut.if_qp) v(xdut.if_qn) v(xdut.xifbuf.gate_p) v(xdut.xifbuf.gate_n)
+.save v(xdut.xquad.lo_p) v(xdut.xquad.lo_n) v(if_p) v(if_n) v(xdut.lo_bp) v(xdut.lo_bn)
+
+.control
+run
+linearize v(rf_p) v(rf_n) i(vrf_p2) i(vrf_n2) v(xdut.if_qp) v(xdut.if_qn) v(xdut.xifbuf.gate_p) v(xdut.xifbuf.gate_n) v(xdut.xquad.lo_p) v(xdut.xquad.lo_n) v(if_p) v(if_n) v(xdut.lo_bp) v(xdut.lo_bn)
+let vrf = v(rf_p) - v(rf_n)
+* the source currents, each flowing into its RF terminal
+let irf_p = -i(vrf_p2)
+let irf_n = -i(vrf_n2)
+let vifq = v(xdut.if_qp) - v(xdut.if_qn)
+let vgate = v(xdut.xifbuf.gate_p) - v(xdut.xifbuf.gate_n)
+let lop = v(xdut.xquad.lo_p)
+let lon = v(xdut.xquad.lo_n)
+let vif = v(if_p) - v(if_n)
+let vlob = v(xdut.lo_bp) - v(xdut.lo_bn)
+set wr_singlescale
+set wr_vecnames
+wrdata quad_lo.data vrf irf_p irf_n vifq vgate lop lon vif vlob
+.endc

@@ -1,0 +1,392 @@
+"""Command bench of the behavioural model: block runs, their fits, the transistor chain and the model's figures."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# The bench keeps to one thread, and OpenBLAS's own threads slow the tone fits on a shared machine.
+# This must be set before numpy loads.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+from . import function, lo_path, tones, two_tone, waves
+
+DECKS = Path(__file__).resolve().parents[1] / "benches" / "model"
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+BOLTZMANN = 1.380649e-23
+
+# FREQUENCIES
+F_LO = 732.5e6
+F_IF = 170e6
+F_RF = F_LO + F_IF
+F_SUM = F_RF + F_LO
+F_RF1, F_RF2 = F_RF - 10e6, F_RF + 10e6
+F_IF1, F_IF2 = F_IF - 10e6, F_IF + 10e6
+FIXTURE_BANDS = {"rf": F_RF, "image": F_LO - F_IF, "lo3_low": 3 * F_LO - F_IF, "lo3_high": 3 * F_LO + F_IF}
+GSM_CHANNELS = {"channel_low": 890.2e6, "channel_middle": 902.4e6, "channel_high": 914.8e6}
+# the switches' square-wave drive puts RF tones around every odd LO harmonic
+FITTED_LO_HARMONICS = (5, 7, 9, 11, 13, 15)
+CHECK_LO_HARMONICS = (17, 19, 21)
+TWO_TONE = {"f1": 890e6, "f2": 910e6, "lo": 730e6, "source_dbm": -10.0}
+CHAIN_DBM = -20.0
+START, STOP = 30e-9, 80e-9
+
+# LIMITS OF THE BENCH'S OWN CHECKS
+POLY_NOISE_TOLERANCE = 0.2
+IM3_ABOVE_FLOOR_DB = 20.0
+
+
+class SimulationFailed(Exception):
+    """An ngspice run that exited badly or logged an error."""
+
+
+# RUNNING THE DECKS
+ERROR = re.compile(
+    r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"singular matrix|no such vector|no such command|unable to open|could not find|undefined parameter|"
+    r"unknown subckt|too (few|many) parameters for subcircuit|is not a valid .* line",
+    re.I)
+
+
+def log_errors(text):
+    return [line.strip() for line in text.split("\n") if ERROR.search(line)]
+
+
+class Runner:
+    def __init__(self, folder, header, netlist, vdd_lo, ngspice="ngspice"):
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.vdd_lo, self.ngspice = vdd_lo, ngspice
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationFailed(f"{path}: no such file")
+        (self.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+    def deck(self, name, params=None):
+        lines = [f"* model bench: {name}",
+                 f".include {self.header.resolve()}",
+                 f".include {self.netlist.resolve()}",
+                 f".param vdd_lo = {self.vdd_lo!r}"]
+        lines += [f".param {key} = {value!r}" for key, value in (params or {}).items()]
+        lines += [f".include {(DECKS / name).with_suffix('.sp')}", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, params=None):
+        """Write the deck, run ngspice on it in the run folder and check its exit code and log."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(self.deck(name, params))
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        with open(log, "w") as stream:
+            done = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.folder, env=environment,
+                                  stdout=stream, stderr=subprocess.STDOUT)
+        found = log_errors(log.read_text(errors="replace"))
+        if done.returncode != 0 or found:
+            why = found[0] if found else f"exit code {done.returncode}"
+            raise SimulationFailed(f"{name}: {why}; see {log}")
+
+    def table(self, record, names, min_rows=1):
+        return waves.read_table(self.folder / record, names, min_rows)
+
+    def wave(self, record, names):
+        return waves.window(waves.read_table(self.folder / record, ["time", *names]), START, STOP)
+
+
+# MEASUREMENTS
+def around_lo_harmonics(rf, harmonics, rf_order=1):
+    """Mixing products of the RF tones up to rf_order about the listed LO harmonics."""
+    products = tones.mixing_frequencies(rf, 0.0, rf_order=rf_order, lo_order=0, highest=math.inf)
+    return sorted({round(abs(k * F_LO + sign * f), 3) for k in harmonics for f in products for sign in (1, -1)} - {0.0})
+
+
+def phasors(time, signal, wanted, every):
+    """Fitted phasors at the wanted frequencies, fitting every listed mixing frequency together."""
+    amplitudes, residual = tones.fit(time, signal, list(every) + list(wanted))
+    return {f: tones.nearest(amplitudes, f) for f in wanted}, residual
+
+
+def high_centres(time, volts, level):
+    """Centres of the whole high intervals of a waveform."""
+    rises = lo_path.crossings(time, volts, level, True)
+    falls = lo_path.crossings(time, volts, level, False)
+    centres = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            centres.append((rise + later[0]) / 2)
+    if len(centres) < 2:
+        raise ValueError("fewer than two whole high intervals in the window")
+    return np.array(centres)
+
+
+def levels(volts):
+    """Plateau levels as the medians of the samples above and below half swing."""
+    low, high = lo_path.swing(volts)
+    middle = (low + high) / 2
+    return float(np.median(volts[volts < middle])), float(np.median(volts[volts > middle]))
+
+
+def lo_timing(time, lo_p, lo_n, frequency):
+    """Duty of each phase and the lag of lo_n's high centre behind half a period after lo_p's."""
+    period = 1 / frequency
+    low_p, high_p = levels(lo_p)
+    low_n, high_n = levels(lo_n)
+    centres_p = high_centres(time, lo_p, sum(lo_path.swing(lo_p)) / 2)
+    centres_n = high_centres(time, lo_n, sum(lo_path.swing(lo_n)) / 2)
+    lags = []
+    for centre in centres_p:
+        target = centre + period / 2
+        nearest = centres_n[np.argmin(np.abs(centres_n - target))]
+        if abs(nearest - target) < period / 4:
+            lags.append(nearest - target)
+    if not lags:
+        raise ValueError("no high interval of lo_n lies half a period after one of lo_p")
+    return {
+        "duty_p": lo_path.duty(time, lo_p),
+        "duty_n": lo_path.duty(time, lo_n),
+        "delay_n_s": float(np.mean(lags)),
+        "high_v": (high_p + high_n) / 2,
+        "low_v": (low_p + low_n) / 2,
+    }
+
+
+def quad_and_lo(part):
+    """Quad, low-pass and LO parameters of the whole-circuit run with two RF tones from 200 ohm."""
+    time = part["time"]
+    every = tones.mixing_frequencies((F_RF1, F_RF2), F_LO) + around_lo_harmonics((F_RF1, F_RF2), FITTED_LO_HARMONICS)
+    rf_wanted = [F_RF1, F_RF2]
+    if_wanted = [F_IF - 30e6, F_IF1, F_IF2, F_IF + 30e6]
+    sum_wanted = [F_RF1 + F_LO, F_RF2 + F_LO]
+
+    v_rf, _ = phasors(time, part["vrf"], rf_wanted, every)
+    i_p, _ = phasors(time, part["irf_p"], rf_wanted, every)
+    i_n, _ = phasors(time, part["irf_n"], rf_wanted, every)
+    v_ifq, _ = phasors(time, part["vifq"], if_wanted + sum_wanted, every)
+    v_gate, _ = phasors(time, part["vgate"], [F_IF1, F_IF2] + sum_wanted, every)
+    v_out, _ = phasors(time, part["vif"], [F_LO], every)
+    v_balun, _ = phasors(time, part["vlob"], [F_LO], every)
+
+    # Products left out of the fit leak into every fitted sine over this window, so the IM3 products are
+    # fitted again with more of them, and the change is taken as the fit's floor.
+    more = around_lo_harmonics((F_RF1, F_RF2), FITTED_LO_HARMONICS, rf_order=3)
+    more += around_lo_harmonics((F_RF1, F_RF2), CHECK_LO_HARMONICS)
+    again, _ = phasors(time, part["vifq"], if_wanted, every + more)
+    floor = max(abs(again[f] - v_ifq[f]) for f in (F_IF - 30e6, F_IF + 30e6))
+
+    # differential current: half the difference of the currents into the two terminals
+    z_in = np.mean([v_rf[f] / ((i_p[f] - i_n[f]) / 2) for f in rf_wanted])
+    im3 = min(abs(v_ifq[F_IF - 30e6]), abs(v_ifq[F_IF + 30e6]))
+    quad = {
+        "rf_tones": {-10e6: v_rf[F_RF1], 10e6: v_rf[F_RF2]},
+        "if_tones": {f - F_IF: v_ifq[f] for f in if_wanted},
+        "sum_tones": {f - F_SUM: v_ifq[f] for f in sum_wanted},
+        "lowpass_if": complex(np.mean([v_gate[f] / v_ifq[f] for f in (F_IF1, F_IF2)])),
+        "lowpass_sum": complex(np.mean([v_gate[f] / v_ifq[f] for f in sum_wanted])),
+    }
+    lo = lo_timing(time, part["lop"], part["lon"], F_LO) | {"leak_v": v_out[F_LO]}
+    return quad, lo, complex(z_in), v_balun[F_LO], 20 * math.log10(im3 / max(floor, 1e-12))
+
+
+def buffer_levels(part):
+    """(gate tones, output tones) about 170 MHz of one two-tone buffer run."""
+    time = part["time"]
+    every = tones.mixing_frequencies((F_IF1, F_IF2), 0.0, rf_order=5, lo_order=0)
+    outputs = [F_IF - 30e6, F_IF1, F_IF2, F_IF + 30e6]
+    gate, _ = phasors(time, part["vgate"], [F_IF1, F_IF2], every)
+    out, _ = phasors(time, part["vif"], outputs, every)
+    return {f - F_IF: gate[f] for f in gate}, {f - F_IF: out[f] for f in out}
+
+
+def at_frequency(table, frequency):
+    row = np.argmin(np.abs(table["frequency"] - frequency))
+    if abs(table["frequency"][row] - frequency) > 1.0:
+        raise waves.BadRecord(f"the sweep has no point at {frequency:g} Hz")
+    return row
+
+
+def series_load(z_in, frequency):
+    """R with the L or C that makes z_in at this frequency; the other reactance is set to a short."""
+    omega = 2 * math.pi * frequency
+    if z_in.real <= 0:
+        raise ValueError(f"the input impedance {z_in:.4g} has no positive real part")
+    if z_in.imag >= 0:
+        return {"load_r": z_in.real, "load_l": max(z_in.imag / omega, 1e-18), "load_c": 1.0}
+    return {"load_r": z_in.real, "load_l": 1e-18, "load_c": -1 / (omega * z_in.imag)}
+
+
+def fixture(sweep, band, noise, z_in):
+    """Transfer, own noise, source impedance and loss of the fixture loaded by z_in."""
+    h = {name: complex(sweep["h_re"][at_frequency(sweep, f)], sweep["h_im"][at_frequency(sweep, f)])
+         for name, f in FIXTURE_BANDS.items()}
+    h |= {name: complex(band["h_re"][at_frequency(band, f)], band["h_im"][at_frequency(band, f)])
+          for name, f in GSM_CHANNELS.items()}
+    noise_v2 = {name: float(noise["density"][at_frequency(noise, f)]) for name, f in FIXTURE_BANDS.items()}
+    row = at_frequency(sweep, F_RF)
+    z_source = complex(sweep["zs_re"][row], sweep["zs_im"][row])
+    # one volt of EMF behind 50 ohm makes 1/400 W available
+    delivered = 0.5 * abs(h["rf"]) ** 2 * (1 / z_in).real
+    if delivered <= 0:
+        raise ValueError("no power reaches the input impedance")
+    return {"h": h, "noise_v2": noise_v2, "z_in": z_in, "z_source": z_source,
+            "loss_db": 10 * math.log10((1 / 400) / delivered)}
+
+
+def noise_ratio(density, ohms, celsius):
+    """Noise density of a resistor over 4kTR."""
+    return density / (4 * BOLTZMANN * (celsius + 273.15) * ohms)
+
+
+# MODEL
+def model():
+    """The behavioural model; imported here alone, so the measurements stand without it."""
+    from . import model as behavioural
+    return behavioural
+
+
+def to_json(value):
+    if isinstance(value, dict):
+        return {str(key): to_json(item) for key, item in value.items()}
+    if isinstance(value, (complex, np.complexfloating)):
+        return [float(value.real), float(value.imag)]
+    if isinstance(value, (np.floating, np.integer)):
+        return float(value)
+    return value
+
+
+def model_figures(params):
+    """The model's figures beside the transistors', from the fitted parameters."""
+    chain = model().from_parameters(params)
+    transistors = params["transistors"]
+    gain = chain.gain_db()
+    iip3 = chain.iip3_dbm(source_dbm=TWO_TONE["source_dbm"], f1=TWO_TONE["f1"], f2=TWO_TONE["f2"], f_lo=TWO_TONE["lo"])
+    gsm = chain.gsm_test()
+    found = {
+        "gain_error_db": abs(gain - transistors["gain_db"]),
+        "gain_db": gain,
+        "transistor_gain_db": transistors["gain_db"],
+        "iip3_dbm": iip3,
+        "transistor_iip3_dbm": transistors["iip3_dbm"],
+        "iip3_error_db": iip3 - transistors["iip3_dbm"],
+        "gsm_margin_db": gsm["margin_db"],
+        "gsm_product_dbm": gsm["product_dbm"],
+        "nf_db": chain.noise_figure_db(),
+    }
+    for name, value in chain.figures().items():
+        if name not in found and isinstance(value, (int, float, np.floating)) and not isinstance(value, bool):
+            found[name] = float(value)
+    return found
+
+
+# THE BENCH
+def parameters(runner, celsius):
+    """Run every block deck in order and build the model's parameters; also returns the bench's own figures."""
+    runner.run("quad_lo")
+    quad, lo, z_in, balun_swing, im3_margin = quad_and_lo(
+        runner.wave("quad_lo.data", ["vrf", "irf_p", "irf_n", "vifq", "vgate", "lop", "lon", "vif", "vlob"]))
+    if im3_margin < IM3_ABOVE_FLOOR_DB:
+        raise ValueError(f"the quad's IM3 lies only {im3_margin:.1f} dB above the fit's floor")
+
+    runner.run("buffer")
+    records = [buffer_levels(runner.wave(record, ["vgate", "vif"])) for record in ("buffer_low.data", "buffer_high.data")]
+    runner.run("buffer_input")
+    z_if = runner.table("buffer_input.data", ["zif_re", "zif_im"])
+    quad["z_if"] = complex(z_if["zif_re"][0], z_if["zif_im"][0])
+
+    runner.run("fixture", series_load(z_in, F_RF))
+    fixture_found = fixture(runner.table("fixture_ac.data", ["frequency", "h_re", "h_im", "zs_re", "zs_im"], 16),
+                            runner.table("fixture_band.data", ["frequency", "h_re", "h_im"], 16),
+                            runner.table("fixture_noise.data", ["frequency", "density"], 16), z_in)
+
+    runner.run("switches")
+    switches = runner.table("switches.data", ["r_on_p", "r_on_n"])
+    quad["r_on_ohm"] = float((switches["r_on_p"][0] + switches["r_on_n"][0]) / 2)
+
+    runner.run("poly_noise")
+    poly_ratio = noise_ratio(runner.table("poly_noise.data", ["density"])["density"][0],
+                             runner.table("poly_op.data", ["r_ohm"])["r_ohm"][0], celsius)
+    if abs(poly_ratio - 1) > POLY_NOISE_TOLERANCE:
+        raise ValueError(f"a lone res_high_po gives {poly_ratio:.3f} of 4kTR in .noise")
+
+    runner.run("buffer_noise", {"drive_ohm": (2 * quad["r_on_ohm"] + fixture_found["z_source"].real) / 2})
+    gain = runner.table("buffer_gain.data", ["gain_re", "gain_im"])
+    buffer = {"noise_v2": float(runner.table("buffer_noise.data", ["density"])["density"][0]),
+              "gain": complex(gain["gain_re"][0], gain["gain_im"][0]), "load_ohm": 200.0}
+
+    runner.run("balun")
+    gain = runner.table("balun_gain.data", ["gain_re", "gain_im"])
+    balun = {"noise_v2": float(runner.table("balun_noise.data", ["density"])["density"][0]),
+             "gain": complex(gain["gain_re"][0], gain["gain_im"][0]), "swing_v": balun_swing}
+
+    runner.run("chain")
+    part = runner.wave("chain.data", ["vif"])
+    chain_gain = function.gain_db(part["time"], part["vif"], F_RF, F_LO, CHAIN_DBM)
+    runner.run("two_tone")
+    part = runner.wave("two_tone.data", ["vif", "vfix"])
+    truth = two_tone.figures(part["time"], part["vif"], part["vfix"], TWO_TONE["f1"], TWO_TONE["f2"], TWO_TONE["lo"],
+                             TWO_TONE["source_dbm"])
+
+    params = {
+        "f_rf": F_RF, "f_lo": F_LO, "f_if": F_IF, "temp_c": celsius,
+        "fixture": fixture_found,
+        "lo": lo,
+        "quad": quad,
+        "buffer": buffer,
+        "balun": balun,
+        "transistors": {"gain_db": chain_gain, "iip3_dbm": truth["iip3_dbm"], "two_tone_gain_db": truth["gain_db"]},
+    }
+    own = {
+        "fixture_loss_db": fixture_found["loss_db"],
+        "r_on_ohm": quad["r_on_ohm"],
+        "duty_p_pct": 100 * lo["duty_p"],
+        "duty_n_pct": 100 * lo["duty_n"],
+        "lo_phase_deg": 360 * F_LO * lo["delay_n_s"],
+        "poly_noise_ratio": poly_ratio,
+        "quad_im3_above_floor_db": im3_margin,
+        "buffer_gate_low_v": float(np.mean([abs(v) for v in records[0][0].values()])),
+        "transistor_two_tone_gain_db": truth["gain_db"],
+    }
+    return params, records, own
+
+
+def fit_buffer(params, records):
+    params["buffer"].update(model().fit_polynomial(records, orders=(1, 3, 5)))
+
+
+def settings(environ):
+    try:
+        folder = Path(environ["SIGNOFF_DIR"])
+        header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
+        vdd = float(environ["SIGNOFF_VDD"])
+        celsius = float(environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise SimulationFailed(f"{missing.args[0]} is not set") from None
+    vdd_lo = float(environ.get("SIGNOFF_VDD_LO", vdd))
+    return folder, header, netlist, vdd_lo, celsius
+
+
+def main(argv=None, environ=None):
+    environ = os.environ if environ is None else environ
+    try:
+        folder, header, netlist, vdd_lo, celsius = settings(environ)
+        runner = Runner(folder, header, netlist, vdd_lo)
+        params, records, own = parameters(runner, celsius)
+        for name, value in own.items():
+            waves.say(name, value)
+        (folder / "model_parameters.json").write_text(json.dumps(to_json(params), indent=1) + "\n")
+        fit_buffer(params, records)
+        (folder / "model_parameters.json").write_text(json.dumps(to_json(params), indent=1) + "\n")
+        for name, value in model_figures(params).items():
+            if name not in own:
+                waves.say(name, value)
+    except (SimulationFailed, waves.BadRecord, ValueError, KeyError, ImportError) as error:
+        print(f"spruce.model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
