@@ -50,8 +50,8 @@ def test_a_gate_that_never_switches_is_an_error():
 
 
 # QUAD RUN
-def quad_record(z_in=complex(180, -60), lowpass=complex(0.7, -0.25), im3=0.01):
-    time = TIME[::3]
+def quad_record(z_in=complex(180, -60), lowpass=complex(0.7, -0.25), im3=0.01, beside=0.0):
+    time = TIME[::5]
     rf = {model_bench.F_RF1: 0.6 + 0.1j, model_bench.F_RF2: -0.2 + 0.55j}
     ifq = {140e6: im3 * (1 - 1j), 160e6: 0.4 - 0.07j, 180e6: -0.37 - 0.17j, 200e6: im3 * (-0.6 - 0.8j),
            1625e6: 0.35 + 0.03j, 1645e6: -0.26 - 0.23j}
@@ -64,7 +64,8 @@ def quad_record(z_in=complex(180, -60), lowpass=complex(0.7, -0.25), im3=0.01):
         "vrf": sines(time, rf | {LO: 0.02}),
         "irf_p": sines(time, {f: current[f] + common[f] for f in rf}),
         "irf_n": sines(time, {f: -current[f] + common[f] for f in rf}),
-        "vifq": sines(time, ifq | {3 * LO - model_bench.F_RF1: 0.05}),
+        # the last tone is left out of the main fit and fitted only in the floor's check
+        "vifq": sines(time, ifq | {3 * LO - model_bench.F_RF1: 0.05, 5 * LO - 2 * model_bench.F_RF1 + model_bench.F_RF2: beside}),
         "vgate": sines(time, gate),
         "lop": pulse_train(time, 0.3e-9, 0.5),
         "lon": pulse_train(time, 0.3e-9 + PERIOD / 2, 0.5),
@@ -89,6 +90,13 @@ def test_quad_phasors_impedance_and_low_pass():
     assert lo["leak_v"] == pytest.approx(2e-4 - 1e-4j, abs=1e-7)
     assert balun_swing == pytest.approx(0.5 + 0.2j, abs=1e-6)
     assert margin > 40
+
+
+def test_im3_buried_in_the_fit_floor_is_seen():
+    clear = model_bench.quad_and_lo(quad_record(im3=0.01, beside=0.05)[0])[-1]
+    buried = model_bench.quad_and_lo(quad_record(im3=1e-5, beside=0.05)[0])[-1]
+    assert clear > model_bench.IM3_ABOVE_FLOOR_DB
+    assert buried < model_bench.IM3_ABOVE_FLOOR_DB
 
 
 def test_buffer_levels_about_the_if():

@@ -1,5 +1,6 @@
 * IF BUFFER WITH ITS BIAS, TWO TONES AT TWO LEVELS
-* src_emf is the differential EMF of each tone; the second run is 6 dB above the first.
+* src_emf is the differential EMF of each tone. The first run gives about the gate swing of the chain's
+* two-tone bench at -10 dBm, and the second is 6 dB above it.
 .param f_if1 = 160e6 f_if2 = 180e6 src_emf = 0.2
 
 * SUPPLY
