@@ -1,5 +1,7 @@
 import json
 import math
+import os
+import re
 import shutil
 import stat
 import types
@@ -181,7 +183,7 @@ def fake_run(tmp_path, monkeypatch, code=0, log=None, records=()):
     tool.parent.mkdir()
     tool.write_text(FAKE_NGSPICE.format(cases=cases, code=code))
     tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tool.parent}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
@@ -227,6 +229,20 @@ def test_a_missing_or_garbled_record_fails(tmp_path, monkeypatch):
 def test_a_clean_log_has_no_error():
     assert model_bench.log_errors((CASES / "clean.log").read_text()) == []
     assert len(model_bench.log_errors((CASES / "error.log").read_text())) == 2
+
+
+def test_the_lo_supply_follows_its_own_parameter():
+    environ = {"SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "1.62",
+               "SIGNOFF_TEMP": "-40"}
+    assert model_bench.settings(environ)[3] == 1.62
+    assert model_bench.settings(environ | {"SIGNOFF_VDD_LO": "1.98"})[3] == 1.98
+    assert model_bench.settings(environ)[4] == -40.0
+
+
+def test_every_deck_in_the_folder_is_run():
+    source = Path(model_bench.__file__).read_text()
+    run = set(re.findall(r'runner\.run\("(\w+)"', source))
+    assert run == {path.stem for path in model_bench.DECKS.glob("*.sp")}
 
 
 def test_main_fails_on_a_failed_simulation(tmp_path, monkeypatch, capsys):
