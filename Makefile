@@ -6,7 +6,8 @@ PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract picture test signoff results pytest buffer crossings skew30 clean
+.PHONY: all netlists layout extract picture test signoff results pytest buffer crossings skew30 clean \
+	return_loss p1db linearity lo_gates plots
 
 all: netlists signoff results
 
@@ -68,6 +69,33 @@ crossings: netlists extract
 # the 30-sample skew run at the corner or crossing with the largest worst sample of eight
 skew30: netlists extract
 	$(CROSS_SIM) lo_path --corner $(SKEW_CORNER) --samples 30 --out $(CROSSINGS_OUT)/skew30
+
+# RECEIVER FIGURES, OUTSIDE CI
+RECEIVER_OUT := build/receiver
+RECEIVER_CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold
+P1DB_LEVELS := -20,-10,-5,-2,0,2,4,6,8,10
+SIM = signoff sim signoff/spruce_ring.toml -j 2
+
+return_loss: netlists extract
+	$(SIM) return_loss --corner $(RECEIVER_CORNERS) --out $(RECEIVER_OUT)/return_loss
+	$(PYTHON) -m spruce.return_loss --table $(RECEIVER_OUT)/return_loss/spec/return_loss
+
+# the function row can miss its limit at the top of the list, so signoff's verdict is ignored there and
+# spruce.p1db fails instead when a level did not run
+p1db: netlists extract
+	-$(SIM) function --corner $(RECEIVER_CORNERS) --at f_rf=902.5e6 --at rf_dbm=$(P1DB_LEVELS) --out $(RECEIVER_OUT)/p1db
+	$(PYTHON) -m spruce.p1db $(RECEIVER_OUT)/p1db/spec/function --corner $(RECEIVER_CORNERS) --levels=$(P1DB_LEVELS)
+
+linearity: netlists extract
+	$(SIM) two_tone --corner tt,ss_cold --at rf_dbm=-20,-15,-10 --out $(RECEIVER_OUT)/linearity
+
+# lo_path's locked rows take samples, so one sample each keeps the nominal runs that the supply row makes
+lo_gates: netlists extract
+	$(SIM) lo_path --corner tt,ss_cold --samples 1 --out $(RECEIVER_OUT)/lo_path
+
+# from the runs above and a whole signoff run (or signoff sim of function at every corner)
+plots:
+	$(PYTHON) doc/plots.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -2,14 +2,14 @@
 
 .param f_rf = 902.5e6 rf_dbm = -20
 .param f_lo = {f_rf - 170e6} lo_dbm = 0
-.param rf_emf = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))}
 
 * vddlo is its own pin, set apart from vdda at the split-supply crossings
 .param vdd_lo = {vdd}
 .include harness.inc
 
 * RF SOURCE AND FIXTURE
-vrf rf_src 0 dc 0 sin(0 {rf_emf} {f_rf})
+* the EMF is written out on the element line, where signoff looks for a parameter that --at sets
+vrf rf_src 0 dc 0 sin(0 {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))} {f_rf})
 rrf rf_src rf_in 50
 xfix rf_in rf_p rf_n rf_fixture
 .include rf_fixture.inc

@@ -6,6 +6,11 @@
 * vddlo is its own pin, set apart from vdda at the split-supply crossings
 .param vdd_lo = {vdd}
 .include harness.inc
+
+* RF SOURCES
+* the EMF is written out on the element lines, where signoff looks for a parameter that --at sets
+vrf1 rf_src1 0 dc 0 sin(0 {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))} {f_rf1})
+vrf2 rf_src rf_src1 dc 0 sin(0 {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))} {f_rf2})
 .include two_tone_stimulus.inc
 
 * HEADROOM OF THE IF PAIR, ITS TAIL AND THE BLEED SOURCES OVER THE RUN

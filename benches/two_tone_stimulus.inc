@@ -1,10 +1,9 @@
-* Two tones at -10 dBm each from 50 ohm through the fixture, and a copy of the fixture into 200 ohm for its loss
+* Fixture from 50 ohm behind the deck's two tones, and a copy of the fixture with its own tones at the same rf_dbm into 200 ohm for its loss
 
 .param rf_emf = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))}
 
-* RF SOURCE AND FIXTURE
-vrf1 rf_src1 0 dc 0 sin(0 {rf_emf} {f_rf1})
-vrf2 rf_src rf_src1 dc 0 sin(0 {rf_emf} {f_rf2})
+* FIXTURE FROM 50 OHM
+* the deck's own sources vrf1 and vrf2 drive rf_src at the same rf_dbm as the copy below
 rrf rf_src rf_in 50
 xfix rf_in rf_p rf_n rf_fixture
 

@@ -1,6 +1,8 @@
 """Post of the two-tone bench: IIP3 at the IP's RF terminals and transducer gain."""
 
 import argparse
+import math
+import os
 import sys
 
 from . import tones, waves
@@ -56,7 +58,7 @@ def main(argv=None):
     parser.add_argument("--f1", type=float, default=890e6)
     parser.add_argument("--f2", type=float, default=910e6)
     parser.add_argument("--lo", type=float, default=730e6)
-    parser.add_argument("--source-dbm", type=float, default=-10.0)
+    parser.add_argument("--source-dbm", type=float, default=None, help="default: $SIGNOFF_RF_DBM, else -10")
     parser.add_argument("--start", type=float, default=30e-9)
     parser.add_argument("--stop", type=float, default=80e-9)
     parser.add_argument("--headroom", metavar="RECORD",
@@ -67,7 +69,10 @@ def main(argv=None):
     def measure():
         table = waves.read_table(waves.run_folder() / args.record, ["time", "vif", "vfix"])
         part = waves.window(table, args.start, args.stop)
-        found = figures(part["time"], part["vif"], part["vfix"], args.f1, args.f2, args.lo, args.source_dbm)
+        source_dbm = args.source_dbm if args.source_dbm is not None else float(os.environ.get("SIGNOFF_RF_DBM", "-10"))
+        if not math.isfinite(source_dbm):
+            raise ValueError(f"source level {source_dbm} dBm is not a number")
+        found = figures(part["time"], part["vif"], part["vfix"], args.f1, args.f2, args.lo, source_dbm)
         if args.headroom:
             columns = ["time", "margin_p", "margin_n", "tail", "bleed_p", "bleed_n"]
             margins = waves.window(waves.read_table(waves.run_folder() / args.headroom, columns), args.start, args.stop)

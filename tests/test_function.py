@@ -24,3 +24,18 @@ def test_post_needs_its_frequency_and_record(tmp_path, monkeypatch, capsys):
     assert "gain_db = -3.5" in capsys.readouterr().out
     (tmp_path / "function.data").unlink()
     assert function.main([]) == 1
+
+
+def test_source_level_comes_from_signoff_when_set(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_F_RF", "902500000")
+    vif = tone_sum(TIME, [(170e6, -13.5, 200, 0.3)])
+    write_table(tmp_path / "function.data", {"time": TIME, "vif": vif})
+    monkeypatch.setenv("SIGNOFF_RF_DBM", "-10.0")
+    assert function.main([]) == 0
+    assert "gain_db = -3.5" in capsys.readouterr().out
+    monkeypatch.delenv("SIGNOFF_RF_DBM")
+    assert function.main([]) == 0
+    assert "gain_db = 6.5" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_RF_DBM", "-1O")
+    assert function.main([]) == 1

@@ -117,3 +117,17 @@ def test_post_prints_headroom_and_fails_without_a_column(tmp_path, monkeypatch, 
     write_table(tmp_path / "headroom.data", partial)
     assert two_tone.main(["--headroom", "headroom.data"]) == 1
     assert two_tone.main(["--headroom", "missing.data"]) == 1
+
+
+def test_source_level_comes_from_signoff_when_set(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    vif, vfix = record()
+    write_table(tmp_path / "two_tone.data", {"time": TIME, "vif": vif, "vfix": vfix})
+    monkeypatch.setenv("SIGNOFF_RF_DBM", "-20")
+    assert two_tone.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["gain_db"]) == pytest.approx(-13.5 + 20, abs=0.05)
+    assert float(printed["fixture_loss_db"]) == pytest.approx(-20 + 10.65, abs=0.01)
+    assert two_tone.main(["--source-dbm", "-10"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["gain_db"]) == pytest.approx(-3.5, abs=0.05)

@@ -9,6 +9,9 @@ rser_p rf_p if_p 50
 rser_n rf_n if_n 50
 rif if_p if_n 200
 
+* RF SOURCES
+vrf1 rf_src1 0 dc 0 sin(0 {rf_emf} {f_rf1})
+vrf2 rf_src rf_src1 dc 0 sin(0 {rf_emf} {f_rf2})
 .include ../../benches/two_tone_stimulus.inc
 
 .end
