@@ -89,9 +89,9 @@ p1db: netlists extract
 linearity: netlists extract
 	$(SIM) two_tone --corner tt,ss_cold --at rf_dbm=-20,-15,-10 --out $(RECEIVER_OUT)/linearity
 
-# lo_path's locked rows take samples, so one sample each keeps the nominal runs that the supply row makes
+# --samples 0 leaves out the mismatch rows, and the supply row still runs lo_path without mismatch
 lo_gates: netlists extract
-	$(SIM) lo_path --corner tt,ss_cold --samples 1 --out $(RECEIVER_OUT)/lo_path
+	$(SIM) lo_path --corner tt,ss_cold --samples 0 --out $(RECEIVER_OUT)/lo_path
 
 # from the runs above and a whole signoff run (or signoff sim of function at every corner)
 plots:

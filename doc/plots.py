@@ -20,6 +20,8 @@ from spruce import p1db, two_tone, waves
 from spruce.crossings import corner_of
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
+# a whole signoff run first, else signoff sim of function alone
+VALUES = [ROOT / "build/signoff/spruce_ring/spec/values.csv", ROOT / "build/signoff/spruce_ring.sim.function/spec/values.csv"]
 SIZE = (6, 4)
 DPI = 100
 
@@ -45,9 +47,12 @@ def level_of(name):
 
 # CONVERSION GAIN ACROSS THE BAND
 def gain_band(args):
-    path = Path(args.values)
-    if not path.is_file():
-        raise Missing(f"{path}: no values.csv; run signoff run signoff/spruce_ring.toml, or signoff sim of function at every corner")
+    given = [Path(args.values)] if args.values else VALUES
+    path = next((place for place in given if place.is_file()), None)
+    if path is None:
+        raise Missing(f"no values.csv at {' or '.join(map(str, given))}; run signoff run signoff/spruce_ring.toml,"
+                      " or signoff sim of function at every corner")
+    print(f"gain_band.png from {path}")
     points = {}
     with path.open(newline="") as stream:
         for line in csv.DictReader(stream):
@@ -61,7 +66,6 @@ def gain_band(args):
     absent = [corner for corner in CORNERS if corner not in points]
     if absent:
         raise Missing(f"{path}: the function row has no values at {', '.join(absent)}")
-    netlists = {line["netlist"] for line in csv.DictReader(path.open(newline="")) if line["row"] == "function"}
 
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -70,7 +74,7 @@ def gain_band(args):
     axes.axhline(-5.0, color="grey", linestyle="--", linewidth=1, label="limit")
     axes.set_xlabel("RF frequency (MHz)")
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title(f"Conversion gain to 170 MHz IF ({', '.join(sorted(netlists))})", fontsize=10)
+    axes.set_title("Conversion gain to 170 MHz IF, from a 50 ohm source at -20 dBm", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, ncol=2)
     save(figure, "gain_band.png", args.out)
@@ -113,14 +117,14 @@ def model_lines(folder, corners, sweep):
 def linearity(args):
     corners = ["tt", "ss_cold"]
     points = transistor_levels(args.linearity, corners)
-    sweep = np.arange(-30.0, 10.01, 1.0)
+    sweep = np.arange(-30.0, 5.01, 1.0)
     lines = model_lines(args.model, corners, sweep)
 
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, color in zip(corners, ("tab:blue", "tab:red")):
         source, fundamental, im3 = zip(*points[corner])
-        axes.plot(source, fundamental, "o", color=color, label=f"{corner} fundamental")
-        axes.plot(source, im3, "s", color=color, markerfacecolor="none", label=f"{corner} IM3")
+        axes.plot(source, fundamental, "o", color=color, label=f"{corner} fundamental, weaker tone")
+        axes.plot(source, im3, "s", color=color, markerfacecolor="none", label=f"{corner} IM3, worse product")
         axes.plot(sweep, lines[corner][0], "-", color=color, linewidth=1)
         axes.plot(sweep, lines[corner][1], "--", color=color, linewidth=1)
     axes.set_xlabel("available source power a tone (dBm)")
@@ -146,9 +150,10 @@ def lo_gates(args):
         shown = 1e9 * (part["time"] - start)
         axes.plot(shown, part["lop"], label="lo_p")
         axes.plot(shown, part["lon"], label="lo_n")
+        axes.set_ylim(-0.2, 2.4)
         axes.set_ylabel(f"{corner} (V)")
         axes.grid(True, alpha=0.3)
-    panels[0].legend(fontsize=8, loc="upper right")
+    panels[0].legend(fontsize=8, loc="upper right", ncol=2)
     panels[0].set_title("Quad gates over three cycles of a 745 MHz LO at 0 dBm", fontsize=10)
     panels[-1].set_xlabel("time (ns)")
     save(figure, "lo_gates.png", args.out)
@@ -181,7 +186,7 @@ PLOTS = {"gain_band": gain_band, "linearity": linearity, "lo_gates": lo_gates, "
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/plots.py")
     parser.add_argument("plots", nargs="*", help=f"some of {', '.join(PLOTS)}; default every plot")
-    parser.add_argument("--values", default=ROOT / "build/signoff/spruce_ring/spec/values.csv")
+    parser.add_argument("--values", help="default: the first of " + ", ".join(str(path.relative_to(ROOT)) for path in VALUES) + " that exists")
     parser.add_argument("--linearity", default=ROOT / "build/receiver/linearity/spec/two_tone")
     parser.add_argument("--model", default=ROOT / "build/signoff/spruce_ring/spec/model")
     parser.add_argument("--lo-path", default=ROOT / "build/receiver/lo_path/spec/lo_path")
