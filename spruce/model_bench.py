@@ -36,6 +36,7 @@ CHECK_LO_HARMONICS = tuple(range(16, 23))
 TWO_TONE = {"f1": 890e6, "f2": 910e6, "lo": 730e6, "source_dbm": -10.0}
 CHAIN_DBM = -20.0
 START, STOP = 30e-9, 80e-9
+SETTLED_START, SETTLED_STOP = 80e-9, 130e-9
 
 # LIMITS OF THE BENCH'S OWN CHECKS
 POLY_NOISE_TOLERANCE = 0.2
@@ -93,8 +94,8 @@ class Runner:
     def table(self, record, names, min_rows=1):
         return waves.read_table(self.folder / record, names, min_rows)
 
-    def wave(self, record, names):
-        return waves.window(waves.read_table(self.folder / record, ["time", *names]), START, STOP)
+    def wave(self, record, names, start=START, stop=STOP):
+        return waves.window(waves.read_table(self.folder / record, ["time", *names]), start, stop)
 
 
 # MEASUREMENTS
@@ -272,6 +273,7 @@ def model_figures(params):
         "iip3_dbm": iip3,
         "transistor_iip3_dbm": transistors["iip3_dbm"],
         "iip3_error_db": iip3 - transistors["iip3_dbm"],
+        "iip3_settled_error_db": iip3 - transistors["settled_iip3_dbm"],
         "gsm_margin_db": gsm["margin_db"],
         "gsm_product_dbm": gsm["product_dbm"],
         "nf_db": chain.noise_figure_db(),
@@ -292,7 +294,8 @@ def parameters(runner, celsius):
         raise ValueError(f"the quad's IM3 lies only {im3_margin:.1f} dB above the fit's floor")
 
     runner.run("buffer")
-    records = [buffer_levels(runner.wave(record, ["vgate", "vif"])) for record in ("buffer_low.data", "buffer_high.data")]
+    records = [buffer_levels(runner.wave(record, ["vgate", "vif"], SETTLED_START, SETTLED_STOP))
+               for record in ("buffer_low.data", "buffer_high.data")]
     runner.run("buffer_input")
     z_if = runner.table("buffer_input.data", ["zif_re", "zif_im"])
     quad["z_if"] = complex(z_if["zif_re"][0], z_if["zif_im"][0])
@@ -329,6 +332,9 @@ def parameters(runner, celsius):
     part = runner.wave("two_tone.data", ["vif", "vfix"])
     truth = two_tone.figures(part["time"], part["vif"], part["vfix"], TWO_TONE["f1"], TWO_TONE["f2"], TWO_TONE["lo"],
                              TWO_TONE["source_dbm"])
+    part = runner.wave("two_tone.data", ["vif", "vfix"], SETTLED_START, SETTLED_STOP)
+    settled = two_tone.figures(part["time"], part["vif"], part["vfix"], TWO_TONE["f1"], TWO_TONE["f2"], TWO_TONE["lo"],
+                               TWO_TONE["source_dbm"])
 
     params = {
         "f_rf": F_RF, "f_lo": F_LO, "f_if": F_IF, "temp_c": celsius,
@@ -337,7 +343,8 @@ def parameters(runner, celsius):
         "quad": quad,
         "buffer": buffer,
         "balun": balun,
-        "transistors": {"gain_db": chain_gain, "iip3_dbm": truth["iip3_dbm"], "two_tone_gain_db": truth["gain_db"]},
+        "transistors": {"gain_db": chain_gain, "iip3_dbm": truth["iip3_dbm"], "two_tone_gain_db": truth["gain_db"],
+                        "settled_iip3_dbm": settled["iip3_dbm"]},
     }
     own = {
         "fixture_loss_db": fixture_found["loss_db"],
@@ -349,6 +356,7 @@ def parameters(runner, celsius):
         "quad_im3_above_floor_db": im3_margin,
         "buffer_gate_low_v": float(np.mean([abs(v) for v in records[0][0].values()])),
         "transistor_two_tone_gain_db": truth["gain_db"],
+        "transistor_settled_iip3_dbm": settled["iip3_dbm"],
     }
     return params, records, own
 
