@@ -283,7 +283,8 @@ def stand_in_model():
 
 def test_figures_and_parameter_file(tmp_path, monkeypatch, capsys):
     params = {"f_lo": LO, "buffer": {"load_ohm": 200.0}, "quad": {"z_if": 250 - 45j},
-              "transistors": {"gain_db": -0.5, "iip3_dbm": 12.0, "two_tone_gain_db": -0.7}}
+              "transistors": {"gain_db": -0.5, "iip3_dbm": 12.0, "two_tone_gain_db": -0.7,
+                              "settled_iip3_dbm": 13.5}}
     own = {"r_on_ohm": 9.7, "lo_phase_deg": 0.06}
     monkeypatch.setattr(model_bench, "model", stand_in_model)
     monkeypatch.setattr(model_bench, "parameters", lambda runner, celsius: (params, [], own))
@@ -294,6 +295,7 @@ def test_figures_and_parameter_file(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["gain_error_db"]) == pytest.approx(0.7)
     assert float(printed["iip3_error_db"]) == pytest.approx(1.0)
+    assert float(printed["iip3_settled_error_db"]) == pytest.approx(-0.5)
     assert float(printed["gsm_margin_db"]) == 9.0
     assert float(printed["quad_iip3_dbm"]) == 25.0
     assert "worst_channel" not in printed
