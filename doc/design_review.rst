@@ -125,8 +125,11 @@ the buffer more linear.
        loaded by the buffer's input network.
      - benches/quad.sp loads the quad with the termination, low-pass, MIM coupling, gate bias and
        an equivalent of the pair's gate, built of the same kit devices, and names that load in
-       its comments (exists, row quad_iip3 of signoff/sr_quad.toml). The model bench and its
-       loaded-divider test: not built yet (listed in signoff/pending).
+       its comments (exists, row quad_iip3 of signoff/sr_quad.toml). The model bench reads the
+       quad at if_qp and if_qn inside the whole circuit, the buffer from those nodes to its load,
+       and the fixture into the IP's measured input impedance, and prints gain_error_db at every
+       corner (exists, row model_gain at tt). tests/test_model.py checks the gain through a known
+       loaded divider (exists).
    * - R13
      - Crossings judged on runs without mismatch would let a crossing at 7 ps nominal read about
        16 ps with the row's own eight seeds and still be neither kept nor listed. Isolation
@@ -150,7 +153,10 @@ the buffer more linear.
      - serious
      - The gsm_margin row takes the margin that +10 dBm at the IP's terminals gives in the same
        test, and the model fault costs linearity at every corner.
-     - Not built yet: the model, its row and its fault are listed in signoff/pending.
+     - Row gsm_margin of signoff/spruce_ring.toml at every corner, with its limit of 7.7 dB
+       derived beside it; the fault if_tail_digit_dropped (the tail mirror typed 96 for 896)
+       fails gsm_margin and, in a second entry, iip3 (exists, in CI). tests/test_model.py checks
+       the product of two CW interferers against 3 P - 2 IIP3 (exists).
    * - R16
      - The CI estimate counted one model run and no fault reruns, extraction or kept corners.
      - moderate
@@ -161,7 +167,10 @@ the buffer more linear.
        bands around the third LO harmonic, 2 to 3 dB optimistic.
      - moderate
      - Single-sideband figure with that folding, weighted by the fixture's response.
-     - Not built yet: the model's noise test is listed in signoff/pending.
+     - tests/test_model.py: a noiseless switch and a flat source give 3.01 dB with the image
+       band alone and 3.47 dB with both third-harmonic bands, and a fixture 20 dB down at the
+       image gives 0.04 dB (exists). The model bench prints nf_db at every corner, labelled an
+       estimate (exists).
    * - R18
      - One gate strap a phase cannot reach both ends of the row, and a capacitance-only
        extraction and LVS both miss the gate's distributed RC. Fingers of 5 um contacted at one

@@ -168,3 +168,38 @@ def test_missing_parameter_fails():
         model.from_parameters({"f_lo": 732.5e6, "fixture": {}})
     with pytest.raises(ValueError):
         model.as_complex([1.0, 2.0, 3.0])
+
+
+def known_parameters(r_source=62.0, r_load=300.0, a1=1.5, lowpass=0.8):
+    """An ideal commutating quad behind a known source, read across a known load, and a linear buffer."""
+    divider = r_load / (r_load + r_source)
+    rf = {-10e6: 0.1 + 0j, 10e6: 0.1 + 0j}
+    # a tiny cubic keeps the fit's second column independent
+    out = {-30e6: -1e-9 + 0j, -10e6: 0.1 * 2 / math.pi * divider, 10e6: 0.1 * 2 / math.pi * divider, 30e6: -1e-9 + 0j}
+    return {
+        "f_lo": 732.5e6, "temp_c": 27.0,
+        "fixture": {"h": {"rf": 0.9, "image": 0.5, "lo3_low": 0.1, "lo3_high": 0.1,
+                          "channel_low": 0.9, "channel_middle": 0.9, "channel_high": 0.9},
+                    "noise_v2": {"rf": 0.0, "image": 0.0, "lo3_low": 0.0, "lo3_high": 0.0},
+                    "z_in": [200.0, 0.0], "z_source": [200.0, 0.0], "loss_db": 0.5},
+        "lo": {"duty_p": 0.5, "duty_n": 0.5, "delay_n_s": 0.0, "leak_v": [0.0, 0.0]},
+        "quad": {"rf_tones": rf, "if_tones": out, "sum_tones": {-10e6: 0.0, 10e6: 0.0},
+                 "lowpass_if": [lowpass, 0.0], "lowpass_sum": [0.0, 0.0], "r_on_ohm": 10.0, "z_if": [300.0, 0.0]},
+        "buffer": {"a1": [a1, 0.0], "a3": [0.0, 0.0], "a5": [0.0, 0.0], "noise_v2": 0.0, "load_ohm": 200.0},
+        "balun": {"noise_v2": 0.0, "swing_v": [1.0, 0.0]},
+    }
+
+
+@pytest.mark.parametrize("r_source", [62.0, 150.0])
+def test_loaded_divider_sets_the_gain(r_source):
+    chain = model.from_parameters(known_parameters(r_source=r_source))
+    volts = 0.9 * 2 / math.pi * 300 / (300 + r_source) * 0.8 * 1.5
+    expected = 10 * math.log10((volts ** 2 / (2 * 200)) / (1 / (8 * 50)))
+    assert chain.gain_db() == pytest.approx(expected, abs=1e-6)
+
+
+def test_parameters_with_a_channel_missing_fail():
+    params = known_parameters()
+    del params["fixture"]["h"]["channel_high"]
+    with pytest.raises(KeyError):
+        model.from_parameters(params)

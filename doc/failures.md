@@ -282,3 +282,41 @@ leg on: leg_pct reads 41 to 63% and the ratio 0.77 to 0.99 over tt, ss_cold, ss_
 sf_cold at 10 ns and 10 us, so spec:startup_release fails at every corner. A leg moved from pg to
 ng (the neighbouring label) was tried first and failed nothing, because the core overpowers the
 1 um injection device and then turns it off.
+
+## Model fitted to a quad driven past its cubic range
+
+The model bench first drove the quad with two tones of 0 dBm each from 200 ohm. The quad's IM3
+then falls by 32 dB between 0 and -6 dBm, so a cubic fitted at 0 dBm put the chain's IIP3 2.9 dB
+below the transistors' and its gain 0.41 dB off (model bench at tt, extracted quad). The tones are
+now -6 dBm each. The quad's tone fit also takes in the RF tones about every LO harmonic up to the
+15th, because the even ones appear as soon as the duty cycles part from 50%, and leaving them out
+leaked about 10% into the IM3 products. The bench fails when the IM3 products stand less than
+20 dB above the fit's floor. A second fit at -12 dBm moved the chain's model IIP3 by under 0.01 dB
+at tt and ss_cold, so one level is kept.
+
+## Buffer fit read while the gate bias settled
+
+With the buffer's two-tone runs read over 30 to 80 ns, as the two-tone bench reads its record, the
+model's IIP3 came out 1.0 dB below the transistors' at ss_cold and 0.5 dB below at tt
+(`signoff sim signoff/spruce_ring.toml model --corner tt,ss_cold`). Fitting the same runs over 80 to
+130 ns moved the buffer's a3 from -0.47 to -0.32 at tt and raised the model's IIP3 to +16.05 dBm
+at tt and +14.84 dBm at ss_cold, and 130 to 180 ns moved it by less than 0.05 dB more. The
+settling of the gate bias network leaves a slow transient that the least-squares fit spreads into
+the IM3 bins. The buffer deck now runs to 130 ns and the bench reads it from 80 ns. The quad's own
+run moved by under 0.05 dB with the later window, so it keeps 30 to 80 ns.
+
+The two-tone bench itself keeps the 30 ns of settling and the 50 ns window that the specification
+gives it, so its IIP3 is conservative. The model bench runs the same circuit to 130 ns and prints
+both windows: +15.59 and +16.51 dBm at tt, +14.90 and +15.38 dBm at ss_cold. At -20 dBm a tone the
+bench's window gives +10.75 dBm at tt (`make linearity`), far below the +15.7 dBm that a window
+after 130 ns gives, because the product is then near the transient's leakage.
+
+## Noise plot lost after several ac analyses
+
+With two ac analyses ahead of a noise analysis in one control block, `setplot noise1` failed with
+"no such plot named noise1". Each model deck now runs its noise analysis first.
+
+## Tone fits slowed by threaded BLAS
+
+On the shared machine numpy's OpenBLAS threads made the model bench's tone fits about seven times
+slower. spruce.model_bench sets OPENBLAS_NUM_THREADS=1 before numpy loads.
