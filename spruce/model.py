@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy import special
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -319,17 +320,28 @@ class Chain:
         return dbm_of_peak(peak, resistance) if math.isfinite(peak) else math.inf
 
 
+def gmsk_pulse(samples_a_bit, bt=GMSK_BT, span_bits=4):
+    """GMSK frequency pulse, a bit's rectangle through the Gaussian filter, sampled and scaled to unit sum."""
+    t = np.arange(-span_bits * samples_a_bit, span_bits * samples_a_bit + 1) / samples_a_bit
+    scale = 2 * math.pi * bt / math.sqrt(math.log(2))
+
+    def q(x):
+        return 0.5 * special.erfc(x / math.sqrt(2))
+
+    pulse = q(scale * (t - 0.5)) - q(scale * (t + 0.5))
+    return pulse / pulse.sum()
+
+
 def gmsk_envelope(bits, samples_a_bit, bt=GMSK_BT, seed=GMSK_BIT_SEED):
     """Unit GMSK envelope of seeded random bits, modulation index 0.5, made periodic over the record."""
     symbols = 2.0 * np.random.default_rng(seed).integers(0, 2, bits) - 1
-    train = np.repeat(symbols, samples_a_bit)
-    sigma = math.sqrt(math.log(2)) / (2 * math.pi * bt) * samples_a_bit
-    span = np.arange(-4 * samples_a_bit, 4 * samples_a_bit + 1)
-    pulse = np.exp(-span ** 2 / (2 * sigma ** 2))
-    pulse /= pulse.sum()
-    padded = np.concatenate([train[-len(span):], train, train[:len(span)]])
-    shaped = np.convolve(padded, pulse, mode="same")[len(span):len(span) + len(train)]
-    phase = 0.5 * math.pi * np.cumsum(shaped) / samples_a_bit
+    impulses = np.zeros(bits * samples_a_bit)
+    impulses[::samples_a_bit] = symbols
+    pulse = gmsk_pulse(samples_a_bit, bt)
+    # circular, so the record repeats without a seam
+    frequency = np.real(np.fft.ifft(np.fft.fft(impulses) * np.fft.fft(np.roll(
+        np.pad(pulse, (0, impulses.size - pulse.size)), -(pulse.size // 2)))))
+    phase = 0.5 * math.pi * np.cumsum(frequency)
     # a residual phase step at the wrap is spread over the record: at most half a bin of frequency
     total = phase[-1]
     residual = total - 2 * math.pi * round(total / (2 * math.pi))

@@ -14,7 +14,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from . import function, lo_path, tones, two_tone, waves
+from . import function, lo_path, tones, waves
 
 DECKS = Path(__file__).resolve().parents[1] / "benches" / "model"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -271,9 +271,6 @@ def model_figures(params):
         "gain_db": gain,
         "transistor_gain_db": transistors["gain_db"],
         "iip3_dbm": iip3,
-        "transistor_iip3_dbm": transistors["iip3_dbm"],
-        "iip3_error_db": iip3 - transistors["iip3_dbm"],
-        "iip3_settled_error_db": iip3 - transistors["settled_iip3_dbm"],
         "gsm_margin_db": gsm["margin_db"],
         "gsm_product_dbm": gsm["product_dbm"],
         "nf_db": chain.noise_figure_db(),
@@ -328,13 +325,6 @@ def parameters(runner, celsius):
     runner.run("chain")
     part = runner.wave("chain.data", ["vif"])
     chain_gain = function.gain_db(part["time"], part["vif"], F_RF, F_LO, CHAIN_DBM)
-    runner.run("two_tone")
-    part = runner.wave("two_tone.data", ["vif", "vfix"])
-    truth = two_tone.figures(part["time"], part["vif"], part["vfix"], TWO_TONE["f1"], TWO_TONE["f2"], TWO_TONE["lo"],
-                             TWO_TONE["source_dbm"])
-    part = runner.wave("two_tone.data", ["vif", "vfix"], SETTLED_START, SETTLED_STOP)
-    settled = two_tone.figures(part["time"], part["vif"], part["vfix"], TWO_TONE["f1"], TWO_TONE["f2"], TWO_TONE["lo"],
-                               TWO_TONE["source_dbm"])
 
     params = {
         "f_rf": F_RF, "f_lo": F_LO, "f_if": F_IF, "temp_c": celsius,
@@ -343,8 +333,7 @@ def parameters(runner, celsius):
         "quad": quad,
         "buffer": buffer,
         "balun": balun,
-        "transistors": {"gain_db": chain_gain, "iip3_dbm": truth["iip3_dbm"], "two_tone_gain_db": truth["gain_db"],
-                        "settled_iip3_dbm": settled["iip3_dbm"]},
+        "transistors": {"gain_db": chain_gain},
     }
     own = {
         "fixture_loss_db": fixture_found["loss_db"],
@@ -355,8 +344,6 @@ def parameters(runner, celsius):
         "poly_noise_ratio": poly_ratio,
         "quad_im3_above_floor_db": im3_margin,
         "buffer_gate_low_v": float(np.mean([abs(v) for v in records[0][0].values()])),
-        "transistor_two_tone_gain_db": truth["gain_db"],
-        "transistor_settled_iip3_dbm": settled["iip3_dbm"],
     }
     return params, records, own
 

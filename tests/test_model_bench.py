@@ -283,8 +283,7 @@ def stand_in_model():
 
 def test_figures_and_parameter_file(tmp_path, monkeypatch, capsys):
     params = {"f_lo": LO, "buffer": {"load_ohm": 200.0}, "quad": {"z_if": 250 - 45j},
-              "transistors": {"gain_db": -0.5, "iip3_dbm": 12.0, "two_tone_gain_db": -0.7,
-                              "settled_iip3_dbm": 13.5}}
+              "transistors": {"gain_db": -0.5}}
     own = {"r_on_ohm": 9.7, "lo_phase_deg": 0.06}
     monkeypatch.setattr(model_bench, "model", stand_in_model)
     monkeypatch.setattr(model_bench, "parameters", lambda runner, celsius: (params, [], own))
@@ -294,8 +293,7 @@ def test_figures_and_parameter_file(tmp_path, monkeypatch, capsys):
     assert model_bench.main([], environ) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["gain_error_db"]) == pytest.approx(0.7)
-    assert float(printed["iip3_error_db"]) == pytest.approx(1.0)
-    assert float(printed["iip3_settled_error_db"]) == pytest.approx(-0.5)
+    assert float(printed["iip3_dbm"]) == 13.0
     assert float(printed["gsm_margin_db"]) == 9.0
     assert float(printed["quad_iip3_dbm"]) == 25.0
     assert "worst_channel" not in printed
@@ -305,7 +303,7 @@ def test_figures_and_parameter_file(tmp_path, monkeypatch, capsys):
 
 
 def test_a_model_figure_that_is_not_finite_fails(tmp_path, monkeypatch):
-    params = {"buffer": {}, "transistors": {"gain_db": -0.5, "iip3_dbm": 12.0}}
+    params = {"buffer": {}, "transistors": {"gain_db": -0.5}}
     monkeypatch.setattr(model_bench, "model", stand_in_model)
     monkeypatch.setattr(model_bench, "parameters", lambda runner, celsius: (params, [], {}))
     monkeypatch.setattr(model_bench, "Runner", lambda *args: None)

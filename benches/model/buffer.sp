@@ -2,6 +2,7 @@
 * src_emf is the differential EMF of each tone. The first run gives about the gate swing of the chain's
 * two-tone bench at -10 dBm, and the second is 6 dB above it. The runner reads 80 to 130 ns, because over
 * 30 to 80 ns the settling of the gate bias leaves enough in the IM3 bins to put the model's IIP3 1 dB low.
+* A 5 ps step gives the same coefficients as 2 ps within 0.1% in less than half the time.
 .param f_if1 = 160e6 f_if2 = 180e6 src_emf = 0.2
 
 * SUPPLY
@@ -24,7 +25,7 @@ vn2 src_n src_n1 dc 0 sin(0 {-src_emf / 2} {f_if2})
 rsrc_n src_n if_qn 100
 
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
-.tran 2p 130n 0 2p
+.tran 5p 130n 0 5p
 .save v(xifbuf.gate_p) v(xifbuf.gate_n) v(if_p) v(if_n)
 
 .control

@@ -25,16 +25,18 @@ square wave at the switch gates, so the quad's linearity does not depend on LO p
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 16a12fc (8 min 48 s
-on 8 cores, 41.6 CPU-minutes), which ran `signoff run` on signoff/spruce_ring.toml and
-signoff/sr_quad.toml. Every row of the whole circuit simulates the quad from its layout: Magic's
-capacitance-only extraction with each device's fingers joined (build/extracted/sr_quad_merged.spice),
-with the other four blocks as schematics. signoff labels such figures "on the schematic" because
-four of the five blocks are not drawn. The corners are those of the locked limits, tt (1.80 V,
-27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot
-(1.98 V, 85 C, low passives), plus sf_cold (sf, 1.62 V, -40 C, high passives), a crossing kept as a
-corner of the project's own. Isolation and skew are the worst of eight fixed-seed mismatch samples
-at each of the four locked corners.
+doc/datasheet.md describes the IP for its user, with every row at every corner, the behavioural
+model, the GSM intermodulation margin, the noise figure estimate, return loss, P1dB and the plots.
+
+The figures below come from `make signoff` at commit 8d1d0d3, which ran `signoff run` on
+signoff/spruce_ring.toml and signoff/sr_quad.toml as CI does. Every row of the whole circuit
+simulates the quad from its layout: Magic's capacitance-only extraction with each device's fingers
+joined (build/extracted/sr_quad_merged.spice), with the other four blocks as schematics. signoff
+labels such figures "on the schematic" because four of the five blocks are not drawn. The corners
+are those of the locked limits, tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot
+(1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low passives), plus sf_cold (sf, 1.62 V,
+-40 C, high passives), a crossing kept as a corner of the project's own. Isolation and skew are the
+worst of eight fixed-seed mismatch samples at each of the four locked corners.
 
 | Row | Limit | Worst, where | Range | Source | Status |
 |---|---|---|---|---|---|
@@ -45,28 +47,32 @@ at each of the four locked corners.
 | LO-to-IF isolation (lo_path) | at least 35 dB | 75.4 dB, ff_hot sample 3 | 75.4 to 86.9 dB | extracted quad | met |
 | LO skew at the quad gates (lo_path) | at most 15 ps | 6.39 ps, ss_cold sample 1 | 0.17 to 6.39 ps | extracted quad | met |
 | Supply current, tt (lo_path) | at most 30 mA | 29.11 mA | | extracted quad | met |
-| Bias start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 0.9999, ss_hot | 0.9999 to 1.0002 | extracted quad | met |
+| Bias start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 0.9999, ff_hot | 0.9999 to 1.0002 | extracted quad | met |
 | Start-up leg current (startup) | at most 1% | 3.8e-6 %, ff_hot | | extracted quad | met |
 | Bias loop gain margin (bias_loop) | at least 2 dB | 4.31 dB, ff_hot | 4.31 to 5.02 dB | extracted quad | met |
+| Model against transistor gain, tt (model) | at most 0.5 dB | 0.15 dB | 0.13 to 0.16 dB over the corners | model and extracted quad | met |
+| GSM intermodulation margin (model), the project's own row | at least 7.7 dB | 16.5 dB, ss_hot | 16.5 to 20.2 dB | model | met |
 | Quad alone, IIP3 (sr_quad.toml, quad) | at least +20 dBm | +20.48 dBm, ss_hot | +20.48 to +25.88 dBm | extracted quad (Magic's netlist) | met |
-| Model against transistor gain | within 0.5 dB | | | | model not built |
 
-Three planted faults run in the same CI run. The buffer's inputs joined on if_qp fails
-function_tt, and the start-up sense device's gate on vss fails startup_release at every corner. The
-quad's layout with one switch half on the wrong IF net fails lvs in signoff/sr_quad.toml. The
-fourth, the start-up leg left open, is no longer caught, because the core now starts without it,
-and stands in signoff/pending. sr_quad passes DRC in both of the kit's decks and LVS.
+The model's IIP3 lies within 0.5 dB of the two-tone bench at every corner (+16.05 against +15.59 dBm
+at tt, +14.84 against +14.90 dBm at ss_cold). Its noise figure estimate is 16.7 to 18.8 dB, and
+the GSM row's limit of 7.7 dB is the margin that an IIP3 of exactly +10 dBm at the IP's terminals
+gives in the same test (doc/datasheet.md).
+
+Five planted faults run in the same CI run. The buffer's inputs joined on if_qp fails function_tt,
+and the start-up sense device's gate on vss fails startup_release at every corner. The IF tail
+mirror typed 96 for 896 fails gsm_margin at every corner, on the model, and iip3 in a second entry.
+The quad's layout with one switch half on the wrong IF net fails lvs in signoff/sr_quad.toml. The
+start-up leg left open is no longer caught, because the core now starts without it, and stands in
+signoff/pending. sr_quad passes DRC in both of the kit's decks and LVS.
 
 The same run also printed these figures, which have no limit:
-- the RF fixture loses 0.61 dB, which the IIP3 figure takes off the source power
-- the IF pair runs at Vov 0.14 V (sf_cold) to 0.29 V (ff_hot) at its operating point, and over the
-  two-tone window keeps at least 0.27 V of Vds - Vdsat, its tail at least 0.14 V and the bleed
-  sources at least 0.16 V
+- the RF fixture loses 0.61 dB into 200 ohm, which the IIP3 figure takes off the source power
 - both LO phases stay within 47.7 to 52.0% duty over every sample
 - 10 to 90% edges at the quad gates fall in 32 to 45 ps and rise in 42 to 49 ps at tt and ff_hot,
   but take up to 63 ps to rise at ss_cold and ss_hot (signoff/pending, lo_edge_time)
-- the balun's two devices run at 1.04 to 2.30 mA over the corners and samples, against 1.5 mA
-  planned at tt
+- one switch measures 9.7 ohm at tt and 14.2 ohm at ss_hot (model bench), above the plan's 6 and
+  10 ohm (signoff/pending, switch_on_resistance)
 - the supply current at tt reaches 29.95 mA in one of the eight mismatch samples of lo_path, which
   no row judges, so the 30 mA row has less margin on silicon than its nominal figure shows
 
@@ -132,6 +138,8 @@ make test     # pytest for the measurement code, then the same
 make crossings  # the crossings of the specification's ranges, outside CI (about 15 minutes)
 make skew30   # thirty mismatch samples of lo_path at SKEW_CORNER (default ss_cold)
 make picture  # doc/sr_quad.png from the GDS that signoff extract writes
+make return_loss p1db linearity lo_gates  # receiver figures outside CI (doc/datasheet.md)
+make plots    # the datasheet's plots from the runs above and a whole signoff run
 ```
 
 `make netlists` writes build/netlist/CELL.spice from each xschem schematic. `make layout` runs
@@ -139,7 +147,8 @@ layout/sr_quad.tcl in Magic batch and writes build/layout/sr_quad.mag, and `make
 signoff extract it and joins each device's fingers (spruce/merge_fingers.py), because the whole
 circuit ran five times slower on Magic's finger-by-finger netlist. The benches in benches/ are
 plain ngspice decks, and spruce/ holds the Python that reads their waveforms (tone fitting, IIP3,
-skew, loop gain) and tabulates the crossings. .ci/run installs the Python packages and calls
+skew, loop gain, return loss, P1dB), tabulates the crossings, and holds the behavioural model
+(spruce/model.py) with its command bench (spruce/model_bench.py, decks in benches/model/). .ci/run installs the Python packages and calls
 `make test`.
 
 Every whole-circuit deck feeds vddlo from its own parameter vdd_lo, which defaults to vdd and is
@@ -155,7 +164,7 @@ The project needs these tools, which come with the machine image:
 | KLayout | DRC (through signoff) and the layout picture |
 | signoff | the project's sign-off. Only its last line, SIGNOFF PASS, is signed off. |
 | sky130A under PDK_ROOT | device models and xschem symbols |
-| Python 3 with numpy, scipy and pytest | measurements and their tests (requirements.txt) |
+| Python 3 with numpy, pytest and matplotlib | measurements, the model, the plots and the tests (requirements.txt) |
 
 signoff reads signoff/spruce_ring.toml, which includes signoff/spruce_ring.limits.toml, a copy of
 the locked limits, and signoff/sr_quad.toml, the drawn quad on its own (kind analog). What is not met or not built yet is listed in signoff/pending, which .ci/run
@@ -169,7 +178,7 @@ prints.
 | layout/ | sr_quad.tcl, the quad's Magic script, and picture.py |
 | spice/ | spruce_ring.spice, the top level |
 | benches/ | ngspice decks and the shared fixtures |
-| spruce/ | Python measurements used as the benches' posts |
+| spruce/ | Python measurements used as the benches' posts, the behavioural model and its bench |
 | signoff/ | configurations, locked limits copy, open items, crossings/ |
-| doc/ | design review, design failures, crossings, the quad's picture |
+| doc/ | datasheet, its plots and plots.py, design review, design failures, crossings |
 | tests/ | pytest, cases/ (inputs written here), faults/ (planted bugs) |

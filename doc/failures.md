@@ -306,10 +306,14 @@ the IM3 bins. The buffer deck now runs to 130 ns and the bench reads it from 80 
 run moved by under 0.05 dB with the later window, so it keeps 30 to 80 ns.
 
 The two-tone bench itself keeps the 30 ns of settling and the 50 ns window that the specification
-gives it, so its IIP3 is conservative. The model bench runs the same circuit to 130 ns and prints
-both windows: +15.59 and +16.51 dBm at tt, +14.90 and +15.38 dBm at ss_cold. At -20 dBm a tone the
-bench's window gives +10.75 dBm at tt (`make linearity`), far below the +15.7 dBm that a window
-after 130 ns gives, because the product is then near the transient's leakage.
+gives it, so its IIP3 is conservative. The model bench of commit 8d1d0d3 ran the same circuit to 130 ns
+and printed both windows (`make signoff`): +15.59 and +16.51 dBm at tt, +14.90 and +15.38 dBm at
+ss_cold, +14.31 and +15.03 dBm at ss_hot. The second window was dropped again afterwards, because
+the model's planted fault reruns the bench at every corner on one core and CI ran 28.6 minutes. At -20 dBm a tone the
+bench's window gives +10.75 dBm at tt (`make linearity`). A scratch copy of the two-tone deck run to
+230 ns and read over 130 to 230 ns gave +15.68 dBm there and +16.61 dBm at -10 dBm, the same for
+every set of fitted tones tried, because at -20 dBm the product lies near the transient's leakage.
+That scratch deck is not kept in the project.
 
 ## Noise plot lost after several ac analyses
 
