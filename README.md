@@ -29,7 +29,9 @@ doc/datasheet.md describes the IP for its user, with every row at every corner, 
 model, the GSM intermodulation margin, the noise figure estimate, return loss, P1dB and the plots.
 
 The figures below come from `make signoff` at commit 8d1d0d3, which ran `signoff run` on
-signoff/spruce_ring.toml and signoff/sr_quad.toml as CI does. Every row of the whole circuit
+signoff/spruce_ring.toml and signoff/sr_quad.toml as CI does. `.ci/run` on a clean clone of commit
+42f7b09 (20 min 0 s on 8 cores, 67.3 CPU-minutes) gave the same figures, except the GSM margin and
+the model's gain error, which moved in the third decimal with two changes to the model bench. Every row of the whole circuit
 simulates the quad from its layout: Magic's capacitance-only extraction with each device's fingers
 joined (build/extracted/sr_quad_merged.spice), with the other four blocks as schematics. signoff
 labels such figures "on the schematic" because four of the five blocks are not drawn. The corners

@@ -70,7 +70,10 @@ simulates sr_quad from its layout (Magic's capacitance-only extraction, fingers 
 other four blocks as schematics. signoff labels these figures "on the schematic", because four of
 the five blocks are not drawn, and this sheet calls them "extracted quad". The model's figures
 come from the command bench `model` in the same run, which fits spruce/model.py to block runs of
-the same netlists at each corner.
+the same netlists at each corner. CI on a clean clone of commit 42f7b09 (`.ci/run`, 20 min 0 s on
+8 cores, 67.3 CPU-minutes) gave the same spec/values.csv, except gsm_margin, which moved by at most
+0.003 dB once the GMSK frequency pulse was made exact, and model_gain, 0.14567 against 0.14566 dB
+once the buffer deck's time step was widened to 5 ps.
 
 | Corner | Process | vdda = vddlo | Temperature | Passives |
 |---|---|---|---|---|
@@ -122,9 +125,11 @@ The same run printed these figures, which no row holds:
 | quad_half_wrong_if | one half of a switch wired to the other IF net in layout/sr_quad.tcl | lvs of signoff/sr_quad.toml |
 | start_leg_open | the start-up injection device's drain left open | not caught: the core starts without its leg at every corner and ramp (a listed miss in signoff/pending) |
 
-With the tail fault the model bench gave an IIP3 of +1.32 dBm against the transistors' +1.37 dBm
-at tt and a GSM margin of -9.9 dB (`signoff sim signoff/spruce_ring.toml model --corner tt,ss_hot`
-on a copy with tests/faults/if_tail_digit_dropped.patch applied).
+In the CI run of commit 42f7b09 the tail fault gave GSM margins of -13.0 to -6.7 dB and IIP3 of
++0.0 to +3.0 dBm over the five corners. Run by hand at tt on a copy with the patch applied
+(`signoff sim signoff/spruce_ring.toml model --corner tt,ss_hot`), the model's IIP3 followed the
+faulted circuit: +1.32 dBm against the transistors' +1.37 dBm (two-tone deck of the model bench of
+that time).
 
 ## Behavioural model
 
