@@ -38,13 +38,6 @@ def save(figure, name, out):
     print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
 
 
-def level_of(name):
-    match = re.search(r"_rf_dbm_([-+]?\d+(?:\.\d*)?)(?=_|$)", name)
-    if not match:
-        raise Missing(f"run folder {name} names no rf_dbm")
-    return float(match.group(1))
-
-
 # CONVERSION GAIN ACROSS THE BAND
 def gain_band(args):
     given = [Path(args.values)] if args.values else VALUES
@@ -91,7 +84,7 @@ def transistor_levels(folder, corners):
         corner = corner_of(run.name, corners)
         table = waves.window(waves.read_table(run / "two_tone.data", ["time", "vif", "vfix"]), 30e-9, 80e-9)
         level = two_tone.levels(table["time"], table["vif"], table["vfix"], 890e6, 910e6, 730e6)
-        found.setdefault(corner, []).append((level_of(run.name), min(level["fundamental"]), max(level["products"])))
+        found.setdefault(corner, []).append((p1db.level_of(run.name), min(level["fundamental"]), max(level["products"])))
     for corner in corners:
         if len(found.get(corner, [])) < 2:
             raise Missing(f"{folder}: fewer than two levels at {corner}")

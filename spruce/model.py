@@ -5,6 +5,8 @@ import math
 import numpy as np
 from scipy import special
 
+from . import tones
+
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 SOURCE_OHMS = 50.0
@@ -32,12 +34,6 @@ GSM_SAMPLES_A_BIT = 32
 def emf_for_dbm(dbm, ohms=SOURCE_OHMS):
     """Peak EMF of a source of this resistance whose available power is dbm."""
     return math.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
-
-
-def dbm_of_peak(volts, ohms):
-    """Power of a sine of this peak voltage in this resistance."""
-    power = abs(volts) ** 2 / (2 * ohms)
-    return 10 * math.log10(power / 1e-3) if power > 0 else -math.inf
 
 
 def as_complex(value):
@@ -215,7 +211,7 @@ class Chain:
         half = spacing / 2
         emf = emf_for_dbm(source_dbm)
         out = self.tones_out({-half: emf, half: emf}, [-3 * half, -half, half, 3 * half])
-        levels = {offset: dbm_of_peak(value, self.load_ohms) for offset, value in out.items()}
+        levels = {offset: tones.dbm(value, self.load_ohms) for offset, value in out.items()}
         return {
             "fundamental_dbm": min(levels[-half], levels[half]),
             "im3_dbm": max(levels[-3 * half], levels[3 * half]),
@@ -317,7 +313,7 @@ class Chain:
         """The quad's own intercept in power at the terminals, into the IP's input resistance."""
         peak = cubic_iip3_peak(self.quad["g1"], self.quad["g3"])
         resistance = 1 / (1 / self.fixture["z_in"]).real
-        return dbm_of_peak(peak, resistance) if math.isfinite(peak) else math.inf
+        return tones.dbm(peak, resistance) if math.isfinite(peak) else math.inf
 
 
 def gmsk_pulse(samples_a_bit, bt=GMSK_BT, span_bits=4):

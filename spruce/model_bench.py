@@ -33,7 +33,6 @@ GSM_CHANNELS = {"channel_low": 890.2e6, "channel_middle": 902.4e6, "channel_high
 # ones as far as the duty cycles part from 50%.
 FITTED_LO_HARMONICS = tuple(range(4, 16))
 CHECK_LO_HARMONICS = tuple(range(16, 23))
-TWO_TONE = {"f1": 890e6, "f2": 910e6, "lo": 730e6, "source_dbm": -10.0}
 CHAIN_DBM = -20.0
 START, STOP = 30e-9, 80e-9
 SETTLED_START, SETTLED_STOP = 80e-9, 130e-9
@@ -260,25 +259,14 @@ def to_json(value):
 
 
 def model_figures(params):
-    """The model's figures beside the transistors', from the fitted parameters."""
-    chain = model().from_parameters(params)
-    transistors = params["transistors"]
-    gain = chain.gain_db()
-    iip3 = chain.iip3_dbm(source_dbm=TWO_TONE["source_dbm"], f1=TWO_TONE["f1"], f2=TWO_TONE["f2"], f_lo=TWO_TONE["lo"])
-    gsm = chain.gsm_test()
-    found = {
-        "gain_error_db": abs(gain - transistors["gain_db"]),
-        "gain_db": gain,
-        "transistor_gain_db": transistors["gain_db"],
-        "iip3_dbm": iip3,
-        "gsm_margin_db": gsm["margin_db"],
-        "gsm_product_dbm": gsm["product_dbm"],
-        "nf_db": chain.noise_figure_db(),
-    }
-    for name, value in chain.figures().items():
-        if name not in found and isinstance(value, (int, float, np.floating)) and not isinstance(value, bool):
-            found[name] = float(value)
-    return found
+    """The model's figures beside the transistors' conversion gain, from the fitted parameters."""
+    found = model().from_parameters(params).figures()
+    gain = params["transistors"]["gain_db"]
+    figures = {"gain_error_db": abs(found["gain_db"] - gain), "transistor_gain_db": gain}
+    for name, value in found.items():
+        if isinstance(value, (int, float, np.floating)) and not isinstance(value, bool):
+            figures[name] = float(value)
+    return figures
 
 
 # THE BENCH

@@ -273,7 +273,10 @@ class StandIn:
         return 7.5
 
     def figures(self):
-        return {"gain_db": -1.2, "quad_iip3_dbm": 25.0, "worst_channel": "low"}
+        gsm = self.gsm_test()
+        return {"gain_db": self.gain_db(), "iip3_dbm": self.iip3_dbm(-10.0, 890e6, 910e6, 730e6),
+                "gsm_margin_db": gsm["margin_db"], "gsm_product_dbm": gsm["product_dbm"],
+                "nf_db": self.noise_figure_db(), "quad_iip3_dbm": 25.0, "worst_channel": "low"}
 
 
 def stand_in_model():
