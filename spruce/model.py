@@ -285,6 +285,17 @@ class Chain:
         reference = gain * 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS * abs(n["h"]["rf"]) ** 2
         return terms, reference
 
+    def noise_shares(self):
+        """Share in percent of the output noise from each term, the buffer's own split by its groups of devices."""
+        terms, _ = self.noise_terms()
+        groups = self.noise["buffer_groups_v2"]
+        if abs(sum(groups.values()) - terms["buffer"]) > 0.01 * terms["buffer"]:
+            raise ValueError("the buffer's noise groups do not add up to its output noise")
+        total = sum(terms.values())
+        parts = {name: value for name, value in terms.items() if name != "buffer"}
+        parts |= {f"buffer_{name}": value for name, value in groups.items()}
+        return {name: 100 * value / total for name, value in parts.items()}
+
     def noise_figure_db(self):
         """Single-sideband noise figure estimate from the 50 ohm source, fixture included."""
         terms, reference = self.noise_terms()
@@ -300,6 +311,7 @@ class Chain:
             "gsm_margin_db": gsm["margin_db"],
             "gsm_product_dbm": gsm["product_dbm"],
             "nf_db": self.noise_figure_db(),
+            **{f"noise_share_{name}_pct": share for name, share in self.noise_shares().items()},
             "fixture_loss_db": self.fixture["loss_db"],
             "quad_iip3_dbm": self.quad_iip3_dbm(),
             "lo_phase_deg": 360 * self.lo["delay_n"] / period,
@@ -382,6 +394,7 @@ def from_parameters(params):
         "r_on_ohm": float(quad_in["r_on_ohm"]),
         "z_if": as_complex(quad_in["z_if"]),
         "buffer_v2": float(buffer_in["noise_v2"]),
+        "buffer_groups_v2": {name: float(value) for name, value in buffer_in["noise_groups_v2"].items()},
         "leak_v": as_complex(lo_in["leak_v"]),
         "balun_v2": float(params["balun"]["noise_v2"]),
         "balun_v": as_complex(params["balun"]["swing_v"]),

@@ -40,6 +40,20 @@ SETTLED_START, SETTLED_STOP = 80e-9, 130e-9
 # LIMITS OF THE BENCH'S OWN CHECKS
 POLY_NOISE_TOLERANCE = 0.2
 IM3_ABOVE_FLOOR_DB = 20.0
+NOISE_SUM_TOLERANCE = 0.01
+
+# BUFFER NOISE BY SOURCE
+# Instances in sr_if_buffer behind each share of the buffer's output noise; every other device (the tail, its
+# mirrors, sr_bias and the supply feed) falls in tail_and_bias.
+BUFFER_NOISE_GROUPS = {
+    "terminations": r"^xifbuf\.xrterm_",
+    "lowpass": r"^xifbuf\.xrlp_",
+    "gate_bias": r"^xifbuf\.xrgb_",
+    "bleeds": r"^xifbuf\.x[mr]bleed_",
+    "loads": r"^xifbuf\.xrload_",
+    "pair": r"^xifbuf\.x(mpair|rdeg)_",
+}
+NOISE_VECTOR = re.compile(r"^onoise[._](?:[a-z]\.)?(.+)$")
 
 
 class SimulationFailed(Exception):
@@ -236,6 +250,47 @@ def fixture(sweep, band, noise, z_in):
             "loss_db": 10 * math.log10((1 / 400) / delivered)}
 
 
+def noise_parts(path):
+    """Each device's output noise density (V^2/Hz) by instance path, from a noise run's vectors in V/sqrt(Hz).
+
+    A device's own vector is the one that its generators' vectors (NAME.id, NAME_thermal, ...) extend, and the
+    devices must add up to the total output noise.
+    """
+    path = Path(path)
+    header = path.read_text(errors="replace").split("\n", 1)[0].split() if path.is_file() else []
+    names = sorted({name for name in header if NOISE_VECTOR.match(name)})
+    if "onoise_spectrum" not in names:
+        raise waves.BadRecord(f"{path}: no total output noise")
+    table = waves.read_table(path, names, min_rows=1)
+    densities = {name: float(table[name][0]) ** 2 for name in names}
+    total = densities.pop("onoise_spectrum")
+    devices = {}
+    for name, density in densities.items():
+        if any(other.startswith(name + ".") or other.startswith(name + "_") for other in densities):
+            devices[NOISE_VECTOR.match(name).group(1)] = density
+    if total <= 0 or abs(sum(devices.values()) / total - 1) > NOISE_SUM_TOLERANCE:
+        raise ValueError(f"{path}: the devices' noise adds up to {sum(devices.values()):.4g}, not {total:.4g} V^2/Hz")
+    return devices
+
+
+def noise_groups(devices, groups=None):
+    """Output noise density of each group of instances, the rest under tail_and_bias; an empty group is an error."""
+    groups = BUFFER_NOISE_GROUPS if groups is None else groups
+    found = dict.fromkeys([*groups, "tail_and_bias"], 0.0)
+    members = dict.fromkeys(groups, 0)
+    for device, density in devices.items():
+        hits = [name for name, pattern in groups.items() if re.search(pattern, device)]
+        if len(hits) > 1:
+            raise ValueError(f"{device} falls in the noise groups {', '.join(hits)}")
+        if hits:
+            members[hits[0]] += 1
+        found[hits[0] if hits else "tail_and_bias"] += density
+    empty = [name for name, count in members.items() if count == 0]
+    if empty:
+        raise ValueError(f"no device in the noise group {empty[0]}")
+    return found
+
+
 def noise_ratio(density, ohms, celsius):
     """Noise density of a resistor over 4kTR."""
     return density / (4 * BOLTZMANN * (celsius + 273.15) * ohms)
@@ -303,6 +358,7 @@ def parameters(runner, celsius):
     runner.run("buffer_noise", {"drive_ohm": (2 * quad["r_on_ohm"] + fixture_found["z_source"].real) / 2})
     gain = runner.table("buffer_gain.data", ["gain_re", "gain_im"])
     buffer = {"noise_v2": float(runner.table("buffer_noise.data", ["density"])["density"][0]),
+              "noise_groups_v2": noise_groups(noise_parts(runner.folder / "buffer_noise_parts.data")),
               "gain": complex(gain["gain_re"][0], gain["gain_im"][0]), "load_ohm": 200.0}
 
     runner.run("balun")

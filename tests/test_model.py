@@ -161,6 +161,27 @@ def test_switch_resistance_adds_its_own_noise():
     assert terms["switches"] == pytest.approx(expected, rel=1e-9)
 
 
+def test_noise_shares_split_the_buffer_by_its_groups():
+    chain = noiseless_chain(h_image=0.0, h_lo3=0.0)
+    terms, reference = chain.noise_terms()
+    chain.noise["buffer_v2"] = 3 * reference
+    chain.noise["buffer_groups_v2"] = {"loads": 2 * reference, "pair": reference}
+    shares = chain.noise_shares()
+    assert shares["source_rf"] == pytest.approx(25.0)
+    assert shares["buffer_loads"] == pytest.approx(50.0)
+    assert shares["buffer_pair"] == pytest.approx(25.0)
+    assert "buffer" not in shares
+    assert sum(shares.values()) == pytest.approx(100.0)
+
+
+def test_noise_groups_that_miss_the_buffer_fail():
+    chain = noiseless_chain()
+    chain.noise["buffer_v2"] = 1e-17
+    chain.noise["buffer_groups_v2"] = {"loads": 0.25e-17, "pair": 0.25e-17}
+    with pytest.raises(ValueError, match="add up"):
+        chain.noise_shares()
+
+
 # PARAMETERS
 
 def test_missing_parameter_fails():
@@ -185,7 +206,8 @@ def known_parameters(r_source=62.0, r_load=300.0, a1=1.5, lowpass=0.8):
         "lo": {"duty_p": 0.5, "duty_n": 0.5, "delay_n_s": 0.0, "leak_v": [0.0, 0.0]},
         "quad": {"rf_tones": rf, "if_tones": out, "sum_tones": {-10e6: 0.0, 10e6: 0.0},
                  "lowpass_if": [lowpass, 0.0], "lowpass_sum": [0.0, 0.0], "r_on_ohm": 10.0, "z_if": [300.0, 0.0]},
-        "buffer": {"a1": [a1, 0.0], "a3": [0.0, 0.0], "a5": [0.0, 0.0], "noise_v2": 0.0, "load_ohm": 200.0},
+        "buffer": {"a1": [a1, 0.0], "a3": [0.0, 0.0], "a5": [0.0, 0.0], "noise_v2": 0.0,
+                   "noise_groups_v2": {"pair": 0.0}, "load_ohm": 200.0},
         "balun": {"noise_v2": 0.0, "swing_v": [1.0, 0.0]},
     }
 

@@ -163,6 +163,82 @@ def test_resistor_noise_against_4ktr():
     assert model_bench.noise_ratio(density, 1000, -40.0) == pytest.approx(300.15 / 233.15, rel=1e-9)
 
 
+# BUFFER NOISE BY SOURCE
+NOISE_DEVICES = {
+    "onoise_r.xifbuf.xrterm_p.rbody": 1e-18,
+    "onoise_r.xifbuf.xrlp_p.rbody": 4e-18,
+    "onoise_r.xifbuf.xrlp_p.rhead": 1e-18,
+    "onoise_r.xifbuf.xrgb_n.rbody": 2e-18,
+    "onoise.m.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8": 3e-18,
+    "onoise_r.xifbuf.xrbleed_p.rbody": 0.5e-18,
+    "onoise_r.xifbuf.xrload_n.rbody": 0.25e-18,
+    "onoise.m.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8": 6e-18,
+    "onoise_r.xifbuf.xrdeg_n.rbody": 1.5e-18,
+    "onoise.m.xbias.xm1.msky130_fd_pr__nfet_01v8": 0.75e-18,
+    "onoise_rsup_a": 0.125e-18,
+}
+
+
+def noise_record(path, devices=NOISE_DEVICES, total=None):
+    """A noise run's vectors in V/sqrt(Hz): the total, each device and two generators of each."""
+    columns = {"frequency": np.array([170e6]),
+               "onoise_spectrum": np.sqrt([sum(devices.values()) if total is None else total])}
+    for name, density in devices.items():
+        columns[name] = np.sqrt([density])
+        joint = "." if name.startswith("onoise.m.") else "_"
+        columns[name + joint + ("id" if joint == "." else "thermal")] = np.sqrt([0.75 * density])
+        columns[name + joint + "1overf"] = np.sqrt([0.25 * density])
+    write_table(path, columns)
+    return path
+
+
+def test_noise_groups_of_the_buffer(tmp_path):
+    found = model_bench.noise_groups(model_bench.noise_parts(noise_record(tmp_path / "parts.data")))
+    expected = {"terminations": 1e-18, "lowpass": 5e-18, "gate_bias": 2e-18, "bleeds": 3.5e-18, "loads": 0.25e-18,
+                "pair": 7.5e-18, "tail_and_bias": 0.875e-18}
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+def test_devices_that_miss_the_total_fail(tmp_path):
+    whole = sum(NOISE_DEVICES.values())
+    for total in (2 * whole, whole / 2):
+        with pytest.raises(ValueError, match="adds up"):
+            model_bench.noise_parts(noise_record(tmp_path / "parts.data", total=total))
+
+
+def test_a_device_without_its_generators_is_missed(tmp_path):
+    path = noise_record(tmp_path / "parts.data")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if not name.startswith("onoise.m.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8.")]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines if line.strip()) + "\n")
+    with pytest.raises(ValueError, match="adds up"):
+        model_bench.noise_parts(path)
+
+
+def test_an_empty_or_doubled_noise_group_fails(tmp_path):
+    devices = model_bench.noise_parts(noise_record(tmp_path / "parts.data"))
+    without = {name: value for name, value in devices.items() if "xrgb_" not in name}
+    with pytest.raises(ValueError, match="gate_bias"):
+        model_bench.noise_groups(without)
+    overlapping = model_bench.BUFFER_NOISE_GROUPS | {"gate_bias": r"^xifbuf\.xr(gb|lp)_"}
+    with pytest.raises(ValueError, match="falls in"):
+        model_bench.noise_groups(devices, overlapping)
+
+
+def test_a_missing_or_garbled_noise_record_fails(tmp_path):
+    with pytest.raises(waves.BadRecord):
+        model_bench.noise_parts(tmp_path / "absent.data")
+    garbled = noise_record(tmp_path / "parts.data")
+    garbled.write_text(garbled.read_text().replace("e-09", "e-0x", 1))
+    with pytest.raises(waves.BadRecord):
+        model_bench.noise_parts(garbled)
+    no_total = tmp_path / "no_total.data"
+    write_table(no_total, {"frequency": np.array([170e6]), "onoise_r.xifbuf.xrterm_p.rbody": np.array([1e-9])})
+    with pytest.raises(waves.BadRecord, match="no total"):
+        model_bench.noise_parts(no_total)
+
+
 # RUNNER
 FAKE_NGSPICE = """#!/bin/sh
 # stands in for ngspice: copies a prepared log and records into the run folder

@@ -22,10 +22,12 @@ rdrv_n drv_n if_qn {drive_ohm} noisy=0
 set wr_singlescale
 set wr_vecnames
 
-noise v(if_p, if_n) vdrv_p lin 1 170e6 170e6
+* one point a summary writes every device's own output noise beside the total
+noise v(if_p, if_n) vdrv_p lin 1 170e6 170e6 1
 setplot noise1
 let density = onoise_spectrum ^ 2
 wrdata buffer_noise.data density
+wrdata buffer_noise_parts.data all
 
 ac lin 1 170e6 170e6
 let gain = (v(if_p) - v(if_n)) / (v(if_qp) - v(if_qn))
