@@ -19,8 +19,20 @@ vrf2 rf_src rf_src1 dc 0 sin(0 {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))} {
 .save @m.xdut.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xifbuf.xmbleed_n.msky130_fd_pr__pfet_01v8[vdsat]
+
+* GATE AGAINST CHANNEL OF THE RING SWITCHES, BY THEIR NETS
+* the extracted quad keeps only its labelled nets, so the switches are read at lo_p, lo_n and their RF and IF nodes
+.save v(xdut.xquad.lo_p) v(xdut.xquad.lo_n) v(rf_p) v(rf_n) v(xdut.if_qp) v(xdut.if_qn)
+
 .control
 setplot tran1
+let lop = v(xdut.xquad.lo_p)
+let lon = v(xdut.xquad.lo_n)
+let rfp = v(rf_p)
+let rfn = v(rf_n)
+let ifqp = v(xdut.if_qp)
+let ifqn = v(xdut.if_qn)
+wrdata switch_terminals.data lop lon rfp rfn ifqp ifqn
 let margin_p = @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifbuf.xmpair_p.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_n = @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8[vdsat]
 let tail = @m.xdut.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xifbuf.xmtail.msky130_fd_pr__nfet_01v8[vdsat]

@@ -5,7 +5,12 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from . import tones, waves
+
+# RING SWITCHES: gate and the two channel terminals of each, as written to the switch record
+SWITCHES = (("lop", "rfp", "ifqp"), ("lop", "rfn", "ifqn"), ("lon", "rfp", "ifqn"), ("lon", "rfn", "ifqp"))
 
 
 def levels(time, if_volts, fixture_volts, f1, f2, lo, if_ohms=200.0, fixture_ohms=200.0):
@@ -52,6 +57,17 @@ def headroom(margins):
     }
 
 
+def switch_voltages(record):
+    """Largest gate-to-channel and gate-to-drain voltage of the four ring switches over a record.
+
+    The gate-to-channel figure is taken at the lower of the two channel terminals, which acts as the source and
+    sees the most gate voltage; the gate-to-drain figure is the largest magnitude at either terminal.
+    """
+    channel = max(float(np.max(record[gate] - np.minimum(record[one], record[other]))) for gate, one, other in SWITCHES)
+    drain = max(float(np.max(np.abs(record[gate] - record[end]))) for gate, one, other in SWITCHES for end in (one, other))
+    return {"switch_gate_channel_max_v": channel, "switch_gate_drain_max_v": drain}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="spruce.two_tone")
     parser.add_argument("--record", default="two_tone.data")
@@ -64,6 +80,9 @@ def main(argv=None):
     parser.add_argument("--headroom", metavar="RECORD",
                         help="record of Vds - Vdsat for the IF pair (margin_p, margin_n), its tail (tail) and the bleed sources"
                              " (bleed_p, bleed_n), each printed as its least value over the window")
+    parser.add_argument("--switches", metavar="RECORD",
+                        help="record of the switch nets (lop, lon, rfp, rfn, ifqp, ifqn); prints the largest gate-to-channel"
+                             " and gate-to-drain voltage over the window")
     args = parser.parse_args(argv)
 
     def measure():
@@ -77,6 +96,10 @@ def main(argv=None):
             columns = ["time", "margin_p", "margin_n", "tail", "bleed_p", "bleed_n"]
             margins = waves.window(waves.read_table(waves.run_folder() / args.headroom, columns), args.start, args.stop)
             found.update(headroom(margins))
+        if args.switches:
+            columns = ["time", "lop", "lon", "rfp", "rfn", "ifqp", "ifqn"]
+            nets = waves.window(waves.read_table(waves.run_folder() / args.switches, columns), args.start, args.stop)
+            found.update(switch_voltages(nets))
         return found
 
     return waves.report("spruce.two_tone", measure)

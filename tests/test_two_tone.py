@@ -131,3 +131,50 @@ def test_source_level_comes_from_signoff_when_set(tmp_path, monkeypatch, capsys)
     assert two_tone.main(["--source-dbm", "-10"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["gain_db"]) == pytest.approx(-3.5, abs=0.05)
+
+
+# RING SWITCHES
+def switch_nets(lop=1.9, lon=-0.05, rfp=-0.3, rfn=0.1, ifqp=0.05, ifqn=-0.1):
+    nets = {"time": TIME}
+    for name, level in (("lop", lop), ("lon", lon), ("rfp", rfp), ("rfn", rfn), ("ifqp", ifqp), ("ifqn", ifqn)):
+        nets[name] = np.full_like(TIME, level)
+    return nets
+
+
+def test_gate_to_channel_is_read_at_the_lower_terminal():
+    nets = switch_nets()
+    nets["lop"][1000] = 2.05
+    found = two_tone.switch_voltages(nets)
+    assert found["switch_gate_channel_max_v"] == pytest.approx(2.05 + 0.3)
+    assert found["switch_gate_drain_max_v"] == pytest.approx(2.05 + 0.3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_switch_is_found_on_either_phase(swap):
+    levels = {"lop": 1.8, "lon": 1.6, "rfp": -0.1, "rfn": -0.35}
+    if swap:
+        levels = {"lop": 1.6, "lon": 1.8, "rfp": -0.35, "rfn": -0.1}
+    found = two_tone.switch_voltages(switch_nets(**levels, ifqp=0.0, ifqn=0.0))
+    # lop over rfn (or lon over rfp when swapped) is the largest pair
+    assert found["switch_gate_channel_max_v"] == pytest.approx(2.15)
+
+
+def test_gate_to_drain_counts_an_off_gate_below_its_terminal():
+    found = two_tone.switch_voltages(switch_nets(lop=1.0, lon=-1.0, rfp=-0.2, rfn=0.6, ifqp=0.0, ifqn=0.0))
+    assert found["switch_gate_channel_max_v"] == pytest.approx(1.2)
+    assert found["switch_gate_drain_max_v"] == pytest.approx(1.6)
+
+
+def test_post_prints_switch_voltages_and_fails_without_a_net(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    vif, vfix = record()
+    write_table(tmp_path / "two_tone.data", {"time": TIME, "vif": vif, "vfix": vfix})
+    write_table(tmp_path / "switch_terminals.data", switch_nets())
+    assert two_tone.main(["--switches", "switch_terminals.data"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["switch_gate_channel_max_v"]) == pytest.approx(2.2, abs=1e-6)
+    partial = switch_nets()
+    del partial["ifqn"]
+    write_table(tmp_path / "switch_terminals.data", partial)
+    assert two_tone.main(["--switches", "switch_terminals.data"]) == 1
+    assert two_tone.main(["--switches", "missing.data"]) == 1
