@@ -2,6 +2,9 @@
 
 .param lo_dbm = 0 f_lo = 730e6
 .param f_rf1 = 890e6 f_rf2 = 910e6 rf_dbm = -10
+* the record ends after the 30 ns of settling and the 50 ns window; make linearity runs it longer to read a settled window
+.param t_stop = 80e-9
+.tran 2p {t_stop} 0 2p
 
 * vddlo is its own pin, set apart from vdda at the split-supply crossings
 .param vdd_lo = {vdd}

@@ -17,7 +17,6 @@ rcopy_load fix_p fix_n 200
 .include rf_fixture.inc
 
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
-.tran 2p 80n 0 2p
 .save v(if_p) v(if_n) v(fix_p) v(fix_n)
 
 .control

@@ -74,6 +74,9 @@ def gain_band(args):
 
 
 # FUNDAMENTAL AND IM3 AGAINST INPUT POWER
+# The transistor points are read after 80 ns, as the model bench reads the buffer, because at -20 dBm the
+# two-tone bench's own 30 ns of settling leaves the gate bias transient in the IM3 bins.
+SETTLED_WINDOW = (80e-9, 130e-9)
 def transistor_levels(folder, corners):
     """{corner: [(source dBm a tone, fundamental dBm, IM3 dBm)]} from the two-tone records."""
     folder = Path(folder)
@@ -82,7 +85,7 @@ def transistor_levels(folder, corners):
     found = {}
     for run in sorted(path for path in folder.iterdir() if path.is_dir()):
         corner = corner_of(run.name, corners)
-        table = waves.window(waves.read_table(run / "two_tone.data", ["time", "vif", "vfix"]), 30e-9, 80e-9)
+        table = waves.window(waves.read_table(run / "two_tone.data", ["time", "vif", "vfix"]), *SETTLED_WINDOW)
         level = two_tone.levels(table["time"], table["vif"], table["vfix"], 890e6, 910e6, 730e6)
         found.setdefault(corner, []).append((p1db.level_of(run.name), min(level["fundamental"]), max(level["products"])))
     for corner in corners:
@@ -122,7 +125,8 @@ def linearity(args):
         axes.plot(sweep, lines[corner][1], "--", color=color, linewidth=1)
     axes.set_xlabel("available source power a tone (dBm)")
     axes.set_ylabel("power at the IF load (dBm)")
-    axes.set_title("Two tones at 890 and 910 MHz: transistors (points), model (lines)", fontsize=10)
+    axes.set_title("Two tones at 890 and 910 MHz: transistors read over 80 to 130 ns (points), model (lines)",
+                   fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, "linearity.png", args.out)
