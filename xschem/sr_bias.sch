@@ -186,8 +186,8 @@ C {lab_pin.sym} 20 1230 0 1 {name=l_M9_D lab=vcm_if}
 C {lab_pin.sym} -20 1200 0 0 {name=l_M9_G lab=pv}
 C {lab_pin.sym} 20 1170 0 1 {name=l_M9_S lab=vdda}
 C {lab_pin.sym} 20 1200 0 1 {name=l_M9_B lab=vdda}
-T {2.3 x MPV: a pair finger's current} 45 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MRIF L=0.2 W=5 nf=1 mult=1
+T {2.3 x MPV: three pair fingers' current} 45 1185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MRIF L=0.2 W=15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -196,41 +196,49 @@ C {lab_pin.sym} 320 1170 0 1 {name=l_MRIF_D lab=vcm_if}
 C {lab_pin.sym} 280 1200 0 0 {name=l_MRIF_G lab=vcm_if}
 C {lab_pin.sym} 320 1230 0 1 {name=l_MRIF_S lab=rep1}
 C {lab_pin.sym} 320 1200 0 1 {name=l_MRIF_B lab=vss}
-T {one pair finger, L as the pair} 345 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RREP1 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
+T {three pair fingers, L as the pair} 345 1185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RREP1 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1170 0 1 {name=l_RREP1_P lab=rep1}
 C {lab_pin.sym} 600 1230 0 1 {name=l_RREP1_M lab=rep2}
 C {lab_pin.sym} 580 1200 0 0 {name=l_RREP1_B lab=vss}
-T {seven R_S units: R_S x 54 fingers} 645 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=RREP2 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
+T {nine R_S units: R_S x 100 / 3 fingers} 645 1185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=RREP2 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1170 0 1 {name=l_RREP2_P lab=rep2}
 C {lab_pin.sym} 900 1230 0 1 {name=l_RREP2_M lab=rep3}
 C {lab_pin.sym} 880 1200 0 0 {name=l_RREP2_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RREP3 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RREP3 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1170 0 1 {name=l_RREP3_P lab=rep3}
 C {lab_pin.sym} 1200 1230 0 1 {name=l_RREP3_M lab=rep4}
 C {lab_pin.sym} 1180 1200 0 0 {name=l_RREP3_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RREP4 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RREP4 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1170 0 1 {name=l_RREP4_P lab=rep4}
 C {lab_pin.sym} 1500 1230 0 1 {name=l_RREP4_M lab=rep5}
 C {lab_pin.sym} 1480 1200 0 0 {name=l_RREP4_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RREP5 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RREP5 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1170 0 1 {name=l_RREP5_P lab=rep5}
 C {lab_pin.sym} 1800 1230 0 1 {name=l_RREP5_M lab=rep6}
 C {lab_pin.sym} 1780 1200 0 0 {name=l_RREP5_B lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RTAIL W=1 L=3.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 1170 0 1 {name=l_RTAIL_P lab=rep8}
+C {lab_pin.sym} 2100 1170 0 1 {name=l_RTAIL_P lab=rep10}
 C {lab_pin.sym} 2100 1230 0 1 {name=l_RTAIL_M lab=vss}
 C {lab_pin.sym} 2080 1200 0 0 {name=l_RTAIL_B lab=vss}
 T {1.55 k: tail Vds 0.32 V at tt} 2145 1185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1400 0 0 {name=RREP6 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1400 0 0 {name=RREP6 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1370 0 1 {name=l_RREP6_P lab=rep6}
 C {lab_pin.sym} 2100 1430 0 1 {name=l_RREP6_M lab=rep7}
 C {lab_pin.sym} 2080 1400 0 0 {name=l_RREP6_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 1400 0 0 {name=RREP7 W=5 L=0.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 1400 0 0 {name=RREP7 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 1370 0 1 {name=l_RREP7_P lab=rep7}
 C {lab_pin.sym} 2400 1430 0 1 {name=l_RREP7_M lab=rep8}
 C {lab_pin.sym} 2380 1400 0 0 {name=l_RREP7_B lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2700 1400 0 0 {name=RREP8 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 1370 0 1 {name=l_RREP8_P lab=rep8}
+C {lab_pin.sym} 2700 1430 0 1 {name=l_RREP8_M lab=rep9}
+C {lab_pin.sym} 2680 1400 0 0 {name=l_RREP8_B lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 1400 0 0 {name=RREP9 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 1370 0 1 {name=l_RREP9_P lab=rep9}
+C {lab_pin.sym} 3000 1430 0 1 {name=l_RREP9_M lab=rep10}
+C {lab_pin.sym} 2980 1400 0 0 {name=l_RREP9_B lab=vss}
 T {REPLICA CURRENT} 0 1340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=MCV L=4 W=25 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

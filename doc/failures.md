@@ -324,3 +324,51 @@ With two ac analyses ahead of a noise analysis in one control block, `setplot no
 
 On the shared machine numpy's OpenBLAS threads made the model bench's tone fits about seven times
 slower. spruce.model_bench sets OPENBLAS_NUM_THREADS=1 before numpy loads.
+
+## IF buffer noise: shunt capacitor at the quad's IF port
+
+The first attempt at a lower noise figure dropped the low-pass series resistors and put a MIM
+capacitor from each IF node to vss, so that the quad's own source resistance made the filter's R,
+with the gate bias resistors at 10 kohm and the rest of the buffer unchanged (20 mA). With 3.2 pF a
+side the model bench gave 13.77 dB at tt and with 5.5 pF 14.09 dB (`signoff sim
+signoff/spruce_ring.toml model --corner tt`, extracted quad). The capacitor shorts the IF port at the
+sum frequency, which the commutation shows to the RF port, and `signoff sim ... return_loss --corner
+tt` gave 8.6 dB of RF return loss (Z_in 73 - j60 ohm) with 3.2 pF, against 16.4 dB before. The sum
+tones at the gates were only 7.2 and 10.7 dB below their level at the IF port, against the 12 dB
+that the pair's cubic needs, and the model's gain error rose to 0.45 and 0.61 dB. The series
+resistor was kept and made smaller instead (90 ohm and 3.4 pF, below).
+
+## IF buffer scaled to 15 mA at the same Vov
+
+The second attempt cut the tail from 896 to 664 units with the pair at 40 fingers, R_S of 22 ohm
+and R_L of 194 ohm, the scaling that holds Vov and gm R_S, on top of a 60 ohm, 4 pF low-pass. The
+buffer drew 14.98 mA, but `signoff sim ... two_tone --corner tt` gave -3.65 dB of gain against
+-2.51 dB at 20 mA, and the model bench 15.77 dB of noise figure. The 200 ohm SAW load puts 100 ohm
+across each output, so raising R_L with the current cannot hold the gain, and the bleed sources then
+made 34% of the buffer's noise. Fix: the bleed sources are degenerated with poly resistors and carry
+70% of the current, and the pair is wider and more heavily degenerated (below).
+
+## IF termination above 250 ohm against the model's gain
+
+Raising the termination puts more IF voltage on the gates and lowers the noise figure nearly dB for
+dB, but the model bench's gain error follows the IF port's voltage and the low-pass's loading at the
+sum frequency. With a 60 ohm, 4 pF low-pass and the wide pair below, the model bench at tt gave
+0.48 dB with 200 ohm terminations, 0.53 dB with 250 ohm and 0.57 dB with 300 ohm, against the row's
+0.5 dB (noise figure 14.44, 13.94 and 13.60 dB). The 20 mA buffer with 150 ohm and the same
+low-pass had given 0.41 dB. With 250 ohm the low-pass at 120 ohm and 2.7 pF gave 0.38 dB and
+14.53 dB, and at 90 ohm and 3.4 pF 0.44 dB and 14.27 dB, which is kept.
+
+## IF buffer noise figure above 13 dB
+
+The kept buffer (250 ohm terminations, 90 ohm and 3.4 pF low-pass, 10 kohm gate bias, a pair of
+100 fingers at L 0.2 um with 29 ohm of R_S, 650 tail units, 264 ohm loads and bleed sources at 70%
+behind 26 ohm) draws 14.6 mA and gives a noise figure estimate of 14.20 dB at tt, 13.56 dB at
+ss_cold, 15.52 dB at ss_hot, 14.61 dB at ff_hot and 13.49 dB at sf_cold (`signoff sim
+signoff/spruce_ring.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 3`, extracted quad),
+against 16.7 to 18.8 dB before and an aim of 13 dB. A .noise run of the buffer deck at tt splits
+its output noise into the low-pass resistors (25%), R_S (19%), the pair (18%), the bleed sources
+(24%, two thirds of it in their degeneration), the terminations (7%), the loads (4%) and the gate
+bias (3%). Counted in units of the source's own noise at tt, the pair and its R_S alone make about
+9 of the 20 that 13 dB allows, and the low-pass cannot shrink further without the model's gain
+error passing 0.5 dB. 13 dB at every corner therefore needs more current in the pair or a
+termination that makes no noise.
