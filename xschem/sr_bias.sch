@@ -201,7 +201,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RREP1 W=5 L=0.505 model=res_
 C {lab_pin.sym} 600 1170 0 1 {name=l_RREP1_P lab=rep1}
 C {lab_pin.sym} 600 1230 0 1 {name=l_RREP1_M lab=rep2}
 C {lab_pin.sym} 580 1200 0 0 {name=l_RREP1_B lab=vss}
-T {nine R_S units: R_S x 100 / 3 fingers} 645 1185 0 0 0.2 0.2 {}
+T {nine R_S units: the pair's R_S drop} 645 1185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=RREP2 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1170 0 1 {name=l_RREP2_P lab=rep2}
 C {lab_pin.sym} 900 1230 0 1 {name=l_RREP2_M lab=rep3}

@@ -164,7 +164,7 @@ C {sky130_fd_pr/res_high_po.sym} 500 -800 0 0 {name=Rbdeg_p W=5 L=0.72 model=res
 C {lab_pin.sym} 500 -830 0 1 {name=l84 lab=vdda}
 C {lab_pin.sym} 500 -770 0 1 {name=l85 lab=bsrc_p}
 C {lab_pin.sym} 480 -800 0 0 {name=l86 lab=vss}
-T {26 ohm: bleed noise current down 3x} 540 -820 0 0 0.2 0.2 {}
+T {26 ohm: bleed noise current down 2.3x} 540 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 -800 0 0 {name=Rbdeg_n W=5 L=0.72 model=res_high_po spiceprefix=X mult=5}
 C {lab_pin.sym} 1100 -830 0 1 {name=l87 lab=vdda}
 C {lab_pin.sym} 1100 -770 0 1 {name=l88 lab=bsrc_n}
