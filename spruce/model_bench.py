@@ -49,7 +49,7 @@ BUFFER_NOISE_GROUPS = {
     "terminations": r"^xifbuf\.xrterm_",
     "lowpass": r"^xifbuf\.xrlp_",
     "gate_bias": r"^xifbuf\.xrgb_",
-    "bleeds": r"^xifbuf\.x[mr]bleed_",
+    "bleeds": r"^xifbuf\.x(mbleed|rbdeg)_",
     "loads": r"^xifbuf\.xrload_",
     "pair": r"^xifbuf\.x(mpair|rdeg)_",
 }

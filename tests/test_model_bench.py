@@ -170,7 +170,7 @@ NOISE_DEVICES = {
     "onoise_r.xifbuf.xrlp_p.rhead": 1e-18,
     "onoise_r.xifbuf.xrgb_n.rbody": 2e-18,
     "onoise.m.xifbuf.xmbleed_p.msky130_fd_pr__pfet_01v8": 3e-18,
-    "onoise_r.xifbuf.xrbleed_p.rbody": 0.5e-18,
+    "onoise_r.xifbuf.xrbdeg_p.rbody": 0.5e-18,
     "onoise_r.xifbuf.xrload_n.rbody": 0.25e-18,
     "onoise.m.xifbuf.xmpair_n.msky130_fd_pr__nfet_01v8": 6e-18,
     "onoise_r.xifbuf.xrdeg_n.rbody": 1.5e-18,

@@ -4,17 +4,20 @@
 * floor, which the runner checks. All three from the model bench at tt on the extracted quad.
 .param lo_dbm = 0 f_lo = 732.5e6
 .param f_rf1 = 892.5e6 f_rf2 = 912.5e6 rf_dbm = -6
-.param rf_emf = {2 * sqrt(2 * 200 * 1e-3 * 10 ** (rf_dbm / 10))}
+.param rf_emf = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))}
 
 .include ../harness.inc
 
-* RF, TWO TONES FROM 100 OHM A SIDE
-vrf_p1 src_p1 0 dc 0 sin(0 {rf_emf / 2} {f_rf1})
-vrf_p2 src_p src_p1 dc 0 sin(0 {rf_emf / 2} {f_rf2})
-rrf_p src_p rf_p 100
-vrf_n1 src_n1 0 dc 0 sin(0 {-rf_emf / 2} {f_rf1})
-vrf_n2 src_n src_n1 dc 0 sin(0 {-rf_emf / 2} {f_rf2})
-rrf_n src_n rf_n 100
+* RF, TWO TONES FROM 50 OHM THROUGH THE FIXTURE
+* The quad's IF voltage depends on how the source terminates the image and the other mixing bands, so the
+* quad is fitted behind the same fixture as the chain; 0 V sources read the current into each terminal.
+vrf_1 rf_src1 0 dc 0 sin(0 {rf_emf} {f_rf1})
+vrf_2 rf_src rf_src1 dc 0 sin(0 {rf_emf} {f_rf2})
+rrf rf_src rf_in 50
+xfix rf_in fix_p fix_n rf_fixture
+vrf_p2 fix_p rf_p dc 0
+vrf_n2 fix_n rf_n dc 0
+.include ../rf_fixture.inc
 
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .tran 2p 80n 0 2p
@@ -25,9 +28,9 @@ rrf_n src_n rf_n 100
 run
 linearize v(rf_p) v(rf_n) i(vrf_p2) i(vrf_n2) v(xdut.if_qp) v(xdut.if_qn) v(xdut.xifbuf.gate_p) v(xdut.xifbuf.gate_n) v(xdut.xquad.lo_p) v(xdut.xquad.lo_n) v(if_p) v(if_n) v(xdut.lo_bp) v(xdut.lo_bn)
 let vrf = v(rf_p) - v(rf_n)
-* the source currents, each flowing into its RF terminal
-let irf_p = -i(vrf_p2)
-let irf_n = -i(vrf_n2)
+* the currents through the 0 V sources, each flowing into its RF terminal
+let irf_p = i(vrf_p2)
+let irf_n = i(vrf_n2)
 let vifq = v(xdut.if_qp) - v(xdut.if_qn)
 let vgate = v(xdut.xifbuf.gate_p) - v(xdut.xifbuf.gate_n)
 let lop = v(xdut.xquad.lo_p)
