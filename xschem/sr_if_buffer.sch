@@ -12,20 +12,20 @@ C {ipin.sym} -2400 -480 0 0 {name=p5 lab=if_qp}
 C {ipin.sym} -2400 -450 0 0 {name=p6 lab=if_qn}
 C {opin.sym} -2400 -420 0 0 {name=p7 lab=if_p}
 C {opin.sym} -2400 -390 0 0 {name=p8 lab=if_n}
-C {sky130_fd_pr/res_high_po.sym} -2000 -300 0 0 {name=Rterm_p W=8 L=4.866 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -2000 -300 0 0 {name=Rterm_p W=8 L=6.125 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -2000 -330 0 1 {name=l1 lab=if_qp}
 C {lab_pin.sym} -2000 -270 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -2020 -300 0 0 {name=l3 lab=vss}
-T {250 ohm: more IF voltage at the gates} -1960 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -1800 -300 0 0 {name=Rlp_p W=8 L=0.925 model=res_high_po spiceprefix=X mult=1}
+T {300 ohm: more IF voltage at the gates, RF match 13 dB} -1960 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1800 -300 0 0 {name=Rlp_p W=12 L=0.86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1800 -330 0 1 {name=l4 lab=if_qp}
 C {lab_pin.sym} -1800 -270 0 1 {name=l5 lab=filt_p}
 C {lab_pin.sym} -1820 -300 0 0 {name=l6 lab=vss}
-T {90 ohm: low-pass R, a third of its noise} -1760 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1600 -300 0 0 {name=Clp_p model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+T {58 ohm: low-pass R, its noise in series with the gate} -1760 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1600 -300 0 0 {name=Clp_p model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1600 -330 0 1 {name=l7 lab=filt_p}
 C {lab_pin.sym} -1600 -270 0 1 {name=l8 lab=vss}
-T {3.4 pF: sum tones -14 dB at the gates} -1560 -320 0 0 0.2 0.2 {}
+T {4 pF: sum tones held down at the gates} -1560 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 -300 0 0 {name=Ccpl_p model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1400 -330 0 1 {name=l9 lab=gate_p}
 C {lab_pin.sym} -1400 -270 0 1 {name=l10 lab=filt_p}
@@ -38,15 +38,15 @@ T {10 k gate bias: its noise current sees 200 ohm} -1160 -320 0 0 0.2 0.2 {}
 C {capa.sym} -1000 -300 0 0 {name=cw_gate_p value=10f}
 C {lab_pin.sym} -1000 -330 0 1 {name=l14 lab=gate_p}
 C {lab_pin.sym} -1000 -270 0 1 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -2000 200 0 0 {name=Rterm_n W=8 L=4.866 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -2000 200 0 0 {name=Rterm_n W=8 L=6.125 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -2000 170 0 1 {name=l16 lab=if_qn}
 C {lab_pin.sym} -2000 230 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} -2020 200 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -1800 200 0 0 {name=Rlp_n W=8 L=0.925 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1800 200 0 0 {name=Rlp_n W=12 L=0.86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1800 170 0 1 {name=l19 lab=if_qn}
 C {lab_pin.sym} -1800 230 0 1 {name=l20 lab=filt_n}
 C {lab_pin.sym} -1820 200 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1600 200 0 0 {name=Clp_n model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1600 200 0 0 {name=Clp_n model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1600 170 0 1 {name=l22 lab=filt_n}
 C {lab_pin.sym} -1600 230 0 1 {name=l23 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 200 0 0 {name=Ccpl_n model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
@@ -213,4 +213,4 @@ C {lab_pin.sym} 220 1070 0 1 {name=l_Mnd_D lab=ntail}
 C {lab_pin.sym} 180 1100 0 0 {name=l_Mnd_G lab=ntail}
 C {lab_pin.sym} 220 1130 0 1 {name=l_Mnd_S lab=vss}
 C {lab_pin.sym} 220 1100 0 1 {name=l_Mnd_B lab=vss}
-T {4 tail units: 224:1} 245 1085 0 0 0.2 0.2 {}
+T {4 tail units: 162:1} 245 1085 0 0 0.2 0.2 {}
