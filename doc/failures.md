@@ -372,3 +372,40 @@ bias (3%). Counted in units of the source's own noise at tt, the pair and its R_
 9 of the 20 that 13 dB allows, and the low-pass cannot shrink further without the model's gain
 error passing 0.5 dB. 13 dB at every corner therefore needs more current in the pair or a
 termination that makes no noise.
+
+## Model gain error from a quad fitted on a resistive source
+
+With the 250 ohm terminations the model bench's gain error rose to 0.44 dB at tt and 0.43 dB at
+ss_hot, against 0.15 dB with the 150 ohm buffer, and every larger termination passed the 0.5 dB
+row. The quad's deck drove the RF terminals from 100 ohm a side, while the chain sees the tuned
+fixture, which terminates the image band and the bands about the LO harmonics quite differently.
+The IF current that the quad sends back into those bands sets part of the IF voltage, and the
+higher the IF impedance the more it counts. Fix: benches/model/quad_lo.sp drives the quad from
+50 ohm through the same fixture and reads the terminal currents through 0 V sources. The gain error
+fell to 0.010 dB at tt and 0.013 dB at ss_hot (`signoff sim signoff/spruce_ring.toml model --corner
+tt,ss_hot`, extracted quad, same buffer), and the IM3 products still stand 32 dB above the fit's
+floor.
+
+## Noise figure at ss_hot against the termination
+
+With the model fitted behind the fixture, the termination was raised again on the 14.6 mA buffer,
+at ss_hot, where the noise figure estimate is highest (`signoff sim signoff/spruce_ring.toml model
+two_tone return_loss --corner ss_hot` on copies of the design, extracted quad):
+
+| Terminations, low-pass | NF estimate | IIP3 | RF return loss |
+|---|---|---|---|
+| 250 ohm, 90 ohm and 3.4 pF | 15.91 dB | +14.17 dBm | 13.38 dB |
+| 300 ohm, 90 ohm and 3.4 pF | 15.59 dB | +13.91 dBm | 12.66 dB |
+| 350 ohm, 90 ohm and 3.4 pF | 15.35 dB | +13.71 dBm | 12.15 dB |
+| 350 ohm, 58 ohm and 4 pF | 15.04 dB | +13.70 dBm | 12.65 dB |
+| 400 ohm, 58 ohm and 4 pF | 14.88 dB | +13.56 dBm | 12.35 dB |
+| 300 ohm, 58 ohm and 4 pF | 15.26 dB | +13.89 dBm | 13.03 dB |
+
+Each step buys about a third of a dB of noise figure and costs as much IIP3 and RF match, because
+the RF port sees the IF termination through the commutation and the fixture loses more into a
+higher input resistance (0.98 dB at ss_hot against 0.72 dB with the 150 ohm buffer). The last line is
+kept. At ss_hot the pair and its R_S still make 36% of the output noise, the bleed sources 23% and
+the low-pass resistors 20%, and ss_hot sits at 85 C, where every device's noise is 0.9 dB higher
+against the 290 K source. 13 dB there needs about half the buffer's noise at the same IIP3, which
+neither the termination nor the low-pass can give at 15 mA. The figure stays open in signoff/pending
+with the best result.
