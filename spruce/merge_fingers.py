@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 GEOMETRY = ("ad", "pd", "as", "ps")
+# the kit's capacitors have no fingers to join, and keep their lines as Magic wrote them
+PASSED_MODELS = ("sky130_fd_pr__cap_",)
 
 
 class BadNetlist(Exception):
@@ -22,6 +24,14 @@ def logical_lines(text):
         else:
             lines.append(line.rstrip())
     return lines
+
+
+def model_of(line):
+    """The model of an instance line: its last word that is not a parameter."""
+    words = [word for word in line.split()[1:] if "=" not in word]
+    if not words:
+        raise BadNetlist(f"not a device: {line}")
+    return words[-1]
 
 
 def parse_device(line):
@@ -87,9 +97,11 @@ def device_line(index, device):
 
 def rewrite(text):
     lines = logical_lines(text)
-    devices, rest, ends = [], [], None
+    devices, passed, rest, ends = [], [], [], None
     for line in lines:
-        if line[:1].upper() == "X":
+        if line[:1].upper() == "X" and model_of(line).startswith(PASSED_MODELS):
+            passed.append(line)
+        elif line[:1].upper() == "X":
             devices.append(parse_device(line))
         elif line.lower().startswith(".ends"):
             ends = line
@@ -102,7 +114,7 @@ def rewrite(text):
     merged = [device_line(index, device) for index, device in enumerate(merge(devices))]
     head = [line for line in rest if not line[:1].upper() == "C"]
     capacitors = [line for line in rest if line[:1].upper() == "C"]
-    return "\n".join(head + merged + capacitors + [ends]) + "\n", len(devices), len(merged)
+    return "\n".join(head + merged + passed + capacitors + [ends]) + "\n", len(devices), len(merged)
 
 
 def main(argv=None):

@@ -54,7 +54,16 @@ def test_netlist_keeps_its_capacitors_and_ends():
     assert "XM0 a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4" in text
 
 
+def test_kit_capacitors_pass_through_unjoined():
+    mim = ["X6 a g sky130_fd_pr__cap_mim_m3_1 w=5 l=5", "X7 a g sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]
+    text, fingers, count = merge_fingers.rewrite(HEAD + "\n".join(FINGERS + mim) + "\n" + TAIL)
+    assert (fingers, count) == (4, 1)
+    assert all(line in text.splitlines() for line in mim)
+    assert text.splitlines()[-1] == ".ends cell"
+
+
 @pytest.mark.parametrize("line", [
+    "X9 a b sky130_fd_pr__res_high_po w=1 l=5",
     "X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 l=0.15",
     "X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 w=two l=0.15",
     "X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 w=2.5 l=0.15 nf=2",
