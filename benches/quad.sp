@@ -14,21 +14,21 @@ vlo_n chain_n2 0 pulse({vdd} 0 0 {lo_edge} {lo_edge} {0.5 / f_lo - lo_edge} {1 /
 
 * REPLICA OF THE DRIVER'S THIRD STAGE
 * the same kit devices and sizes as MI3* and MX3* in sr_lo_driver
-XMI3AP lo_dp chain_p2 vddlo vddlo sky130_fd_pr__pfet_01v8 L=0.15 W=82 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMI3AP lo_dp chain_p2 vddlo vddlo sky130_fd_pr__pfet_01v8 L=0.15 W=84 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMI3AN lo_dp chain_p2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=37 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMI3AN lo_dp chain_p2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=36 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMI3BP lo_dn chain_n2 vddlo vddlo sky130_fd_pr__pfet_01v8 L=0.15 W=82 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMI3BP lo_dn chain_n2 vddlo vddlo sky130_fd_pr__pfet_01v8 L=0.15 W=84 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMI3BN lo_dn chain_n2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=37 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMI3BN lo_dn chain_n2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=36 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMX3AP lo_dn lo_dp vddlo vddlo sky130_fd_pr__pfet_01v8 L=0.15 W=20.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMX3AP lo_dn lo_dp vddlo vddlo sky130_fd_pr__pfet_01v8 L=0.15 W=21 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMX3AN lo_dn lo_dp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=9.25 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMX3AN lo_dn lo_dp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMX3BP lo_dp lo_dn vddlo vddlo sky130_fd_pr__pfet_01v8 L=0.15 W=20.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMX3BP lo_dp lo_dn vddlo vddlo sky130_fd_pr__pfet_01v8 L=0.15 W=21 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMX3BN lo_dp lo_dn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=9.25 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMX3BN lo_dp lo_dn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 cw_lo_dp lo_dp 0 20f
 cw_lo_dn lo_dn 0 20f

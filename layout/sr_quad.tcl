@@ -3,10 +3,12 @@ set length 0.15
 set switch_finger 2.5                   ;# W 80 as 32 fingers a switch
 set switch_nf 16                        ;# one half of a switch
 set dummy_nf 2
-set inv_p_w 100.0                       ;# last stage, one half of a phase
+set inv_p_w 107.5                       ;# last stage, one half of a phase
 set inv_p_nf 20
-set inv_n_w 45.0
+set inv_n_w 42.5
 set inv_n_nf 10
+set finger_count 30                     ;# neutralising capacitor of one half
+set finger_length 8.4
 
 # HAND ESTIMATES
 # Gate RC of one 2.5 um finger contacted at one end: poly at 48 ohm/sq over
@@ -31,11 +33,13 @@ set inv_n_nf 10
 # Last stage bars: metal 2, 1 um tall and 9.8 um long on the PMOS, tapped at
 # the centre by the 2.1 um metal 3 riser, about 0.1 ohm, under 1% of the
 # half's on-resistance.
-# LO wiring in Magic's extraction (`make extract`): of the 127 fF on lo_p, 37
-# fF goes to vddlo, and nearly all of it lies between the interleaved drain
-# and source columns (metal 1 and li) of the two PMOS halves. That part, and
-# the NMOS's share of the 35 fF to vss, is set by the devices' width and the
-# generator's column pitch rather than by the wiring.
+# LO wiring in Magic's extraction (`make extract`): lo_p carries 245.1 fF and
+# lo_n 246.6 fF. Of these, 108.6 and 108.5 fF are the finger capacitors to the
+# other phase's input (two halves of about 54 fF, 30 fingers of 8.4 um on metal
+# 1 and 2). Of the rest, 42 fF goes to vddlo, nearly all of it between the
+# interleaved drain and source columns of the PMOS halves, and 39 fF to vss.
+# That part is set by the devices' width and the generator's column pitch
+# rather than by the wiring.
 
 set pitch 0.48                          ;# finger pitch of the kit's generator at L 0.15
 set island_gap 1.2                      ;# column to column, where neighbours share no net
@@ -420,6 +424,63 @@ foreach {x phase} $drive_points {
     via1 [expr {$x - 0.13}] [expr {$y_via - 0.13}] [expr {$x + 0.13}] [expr {$y_via + 0.13}]
     rect m1 [expr {$x - 0.13}] [expr {$y_via - 0.16}] [expr {$x + 0.13}] [expr {$mid + 0.16}]
     via1 [expr {$x - 0.13}] [expr {$mid - 0.13}] [expr {$x + 0.13}] [expr {$mid + 0.13}]
+}
+
+# NEUTRALISING CAPACITORS
+# Each half of the last stage has its own finger capacitor below it, from the
+# other phase's input to its output: lo_dn to the lo_p halves and lo_dp to the
+# lo_n halves. Fingers of metal 1 and 2 are stacked on one net, 0.14 um wide at
+# a 0.28 um pitch, so the coupling is lateral. The output comb is on top and
+# reaches the half's riser on metal 3, the input comb below feeds a metal 2 line
+# that rises to its input bus at the centre on metal 3.
+set finger_pitch 0.28
+set comb 0.5
+set mom_width [expr {($finger_count - 1) * $finger_pitch + 0.14}]
+set mom_top [expr {$ntap_lo - 1.0}]
+set mom_bottom [expr {$mom_top - 2 * $comb - $finger_length - 0.3}]
+set line_dp [expr {$mom_bottom - 0.6}]           ;# top edges of the input lines
+set line_dn [expr {$line_dp - 1.0}]
+set inner_reach [expr {$x_inv_n + $mom_width / 2.0}]
+set outer_reach [expr {$x_inv_p + $mom_width / 2.0}]
+
+foreach {name x phase input} $inverters {
+    set left [expr {$x - $mom_width / 2.0}]
+    set right [expr {$x + $mom_width / 2.0}]
+    set top_comb [expr {$mom_top - $comb}]
+    set bottom_comb [expr {$mom_bottom + $comb}]
+    foreach layer {m1 m2} {
+        rect $layer $left $top_comb $right $mom_top
+        rect $layer $left $mom_bottom $right $bottom_comb
+        for {set k 0} {$k < $finger_count} {incr k} {
+            set xf [expr {$left + $k * $finger_pitch}]
+            if {$k % 2 == 0} {
+                rect $layer $xf [expr {$bottom_comb + 0.3}] [expr {$xf + 0.14}] $top_comb
+            } else {
+                rect $layer $xf $bottom_comb [expr {$xf + 0.14}] [expr {$top_comb - 0.3}]
+            }
+        }
+    }
+
+    # combs stitched on both layers, the output comb up to the riser
+    foreach {x1 x2} [list [expr {$left + 0.1}] [expr {$x - 0.7}] [expr {$x + 0.7}] [expr {$right - 0.1}]] {
+        via1 $x1 [expr {$top_comb + 0.12}] $x2 [expr {$mom_top - 0.12}]
+        via1 $x1 [expr {$mom_bottom + 0.12}] $x2 [expr {$bottom_comb - 0.12}]
+    }
+    via2 [expr {$x - 0.4}] [expr {$top_comb + 0.11}] [expr {$x + 0.4}] [expr {$mom_top - 0.11}]
+    rect m3 [expr {$x - 0.5}] $top_comb [expr {$x + 0.5}] [expr {$y_p + $hp - $inv_bar - $bar_drop + 0.5}]
+
+    # input comb down to its line
+    set line [expr {$input eq "lo_dp" ? $line_dn : $line_dp}]
+    rect m2 [expr {$x - 0.3}] [expr {$line - 0.5}] [expr {$x + 0.3}] $mom_bottom
+}
+rect m2 [expr {-$inner_reach}] [expr {$line_dp - 0.5}] $inner_reach $line_dp
+rect m2 [expr {-$outer_reach}] [expr {$line_dn - 0.5}] $outer_reach $line_dn
+
+# input lines up to the buses at the centre
+foreach {x bus line} [list -0.6 $bus_p_hi $line_dp 0.6 $bus_n_hi $line_dn] {
+    rect m3 [expr {$x - 0.25}] [expr {$line - 0.5}] [expr {$x + 0.25}] $bus
+    via2 [expr {$x - 0.14}] [expr {$bus - 0.39}] [expr {$x + 0.14}] [expr {$bus - 0.11}]
+    via2 [expr {$x - 0.14}] [expr {$line - 0.39}] [expr {$x + 0.14}] [expr {$line - 0.11}]
 }
 
 # FLAT CELL

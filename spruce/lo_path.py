@@ -1,4 +1,4 @@
-"""Post of the LO-path bench: skew, duty cycle, edges and extremes at the quad gates, and LO power in the IF load."""
+"""Post of the LO-path bench: skew, duty cycle, edges, extremes and overshoot at the quad gates, and LO power in the IF load."""
 
 import argparse
 import os
@@ -83,6 +83,54 @@ def cycle_mean(time, values, frequency):
     return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[0]))
 
 
+def high_middles(time, volts):
+    """Mask of the samples in the middle half of each whole high interval.
+
+    The guard of a quarter interval on either side leaves out the rising edge with its overshoot and the
+    input edge's kick through the gate-drain capacitance that starts the falling edge.
+    """
+    low, high = swing(volts)
+    level = (low + high) / 2
+    rises, falls = crossings(time, volts, level, True), crossings(time, volts, level, False)
+    keep = np.zeros(len(time), dtype=bool)
+    for start in rises:
+        later = falls[falls > start]
+        if len(later):
+            quarter = (later[0] - start) / 4
+            keep |= (time >= start + quarter) & (time <= later[0] - quarter)
+    if not np.any(keep):
+        raise ValueError("no whole high interval in the window")
+    return keep
+
+
+def whole_cycles(time, volts):
+    """Mask of the samples from the first to the last rising half-swing crossing."""
+    rises = crossings(time, volts, sum(swing(volts)) / 2, True)
+    if len(rises) < 2:
+        raise ValueError("fewer than two periods in the window")
+    return (time >= rises[0]) & (time <= rises[-1])
+
+
+def plateau(time, gate, supply):
+    """Settled high level of a gate on its local supply.
+
+    It is the supply's median over whole cycles plus the gate's median offset from the supply in the middle
+    of its high intervals. The supply's ringing is symmetric about its median and drops out of the offset,
+    and the edges with their kicks lie outside the middles, so neither moves the level.
+    """
+    middles = high_middles(time, gate)
+    offset = float(np.median(gate[middles] - supply[middles]))
+    if abs(offset) > 0.1 * np.ptp(gate):
+        raise ValueError(f"the gate settles {offset:.3g} V away from its supply")
+    return float(np.median(supply[whole_cycles(time, gate)])) + offset
+
+
+def overshoot(time, lo_p, lo_n, supply):
+    """The larger overshoot of the two phases, each gate's peak less its own plateau, and that plateau."""
+    levels = [plateau(time, volts, supply) for volts in (lo_p, lo_n)]
+    return max((float(volts.max()) - level, level) for volts, level in zip((lo_p, lo_n), levels))
+
+
 def balance(time, positive, negative, frequency):
     """Amplitude ratio in dB and phase difference in degrees of two outputs at the LO fundamental."""
     amplitudes = [tones.fit(time, volts, [frequency * k for k in range(1, 6)])[0][frequency] for volts in (positive, negative)]
@@ -92,14 +140,26 @@ def balance(time, positive, negative, frequency):
     return 20 * np.log10(abs(ratio)), float(np.degrees(np.angle(ratio)) % 360)
 
 
-def figures(time, lo_p, lo_n, if_volts, frequency, supply_amps=None, lo_dbm=0.0, if_ohms=200.0):
+def figures(time, lo_p, lo_n, if_volts, frequency, supply_amps=None, lo_dbm=0.0, if_ohms=200.0, lo_supply=None):
+    """Figures at the quad gates and the IF load.
+
+    supply_amps is the pair of vdda and vddlo currents, and lo_supply the local vddlo beside the gates.
+    """
     period = 1 / frequency
     levels = [sum(swing(v)) / 2 for v in (lo_p, lo_n)]
     p_rise, p_fall = (crossings(time, lo_p, levels[0], rising) for rising in (True, False))
     n_rise, n_fall = (crossings(time, lo_n, levels[1], rising) for rising in (True, False))
     offsets = [mean_offset(p_rise, n_fall, period), mean_offset(p_fall, n_rise, period)]
     amplitudes, _ = tones.fit(time, if_volts, [frequency * k for k in range(1, 8)])
-    found = {} if supply_amps is None else {"idd_ma": 1e3 * cycle_mean(time, supply_amps, frequency)}
+    found = {}
+    if supply_amps is not None:
+        analog, lo = (1e3 * cycle_mean(time, amps, frequency) for amps in supply_amps)
+        found |= {"idd_ma": analog + lo, "idd_a_ma": analog, "idd_lo_ma": lo}
+    if lo_supply is not None:
+        excess, level = overshoot(time, lo_p, lo_n, lo_supply)
+        mean = cycle_mean(time, lo_supply, frequency)
+        found |= {"lo_gate_plateau_v": level, "lo_overshoot_mv": 1e3 * excess,
+                  "vddlo_mean_v": mean, "vddlo_peak_mv": 1e3 * (float(lo_supply.max()) - mean)}
     return found | {
         "skew_ps": 1e12 * max(map(abs, offsets)),
         "offset_rise_ps": 1e12 * offsets[0],
@@ -126,10 +186,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def measure():
-        table = waves.read_table(waves.run_folder() / args.record, ["time", "lop", "lon", "vif", "idd", "lobp", "lobn"])
-        part = waves.window(table, args.start, args.stop)
+        names = ["time", "lop", "lon", "vif", "idda", "iddlo", "lobp", "lobn", "vlo"]
+        part = waves.window(waves.read_table(waves.run_folder() / args.record, names), args.start, args.stop)
         lo_dbm = args.lo_dbm if args.lo_dbm is not None else float(os.environ.get("SIGNOFF_LO_DBM", "0"))
-        found = figures(part["time"], part["lop"], part["lon"], part["vif"], args.lo, part["idd"], lo_dbm)
+        found = figures(part["time"], part["lop"], part["lon"], part["vif"], args.lo, (part["idda"], part["iddlo"]), lo_dbm,
+                        lo_supply=part["vlo"])
         found["balun_ratio_db"], found["balun_phase_deg"] = balance(part["time"], part["lobp"], part["lobn"], args.lo)
         return found
 

@@ -60,9 +60,13 @@ def test_edges_duty_and_isolation():
 def test_supply_current_is_the_mean_over_whole_cycles():
     feed = tone_sum(TIME, [(LO, -40, 200, 0.0)])
     ripple = 0.024 + 0.01 * np.sin(2 * np.pi * LO * TIME + 0.3) + 0.004 * np.cos(4 * np.pi * LO * TIME)
-    found = lo_path.figures(TIME, *phases(0, 0), feed, LO, supply_amps=ripple)
-    assert found["idd_ma"] == pytest.approx(24.0, abs=0.01)
-    assert lo_path.figures(TIME, *phases(0, 0), feed, LO, supply_amps=ripple / 2)["idd_ma"] == pytest.approx(12.0, abs=0.01)
+    found = lo_path.figures(TIME, *phases(0, 0), feed, LO, supply_amps=(ripple, ripple / 4))
+    assert found["idd_ma"] == pytest.approx(30.0, abs=0.01)
+    assert found["idd_a_ma"] == pytest.approx(24.0, abs=0.01)
+    assert found["idd_lo_ma"] == pytest.approx(6.0, abs=0.01)
+    swapped = lo_path.figures(TIME, *phases(0, 0), feed, LO, supply_amps=(ripple / 4, ripple))
+    assert swapped["idd_a_ma"] == pytest.approx(6.0, abs=0.01)
+    assert swapped["idd_lo_ma"] == pytest.approx(24.0, abs=0.01)
 
 
 def test_balun_balance_in_db_and_degrees():
@@ -92,7 +96,8 @@ def test_post_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch):
     write_table(tmp_path / "lo_path.data", {"time": TIME, "lop": lo_p, "lon": lo_n})
     assert lo_path.main([]) == 1
     write_table(tmp_path / "lo_path.data", {"time": TIME, "lop": lo_p, "lon": lo_n, "vif": 0 * TIME + volts_for(-50, 200),
-                                            "idd": 0 * TIME + 0.02, "lobp": lo_p, "lobn": lo_n})
+                                            "idda": 0 * TIME + 0.02, "iddlo": 0 * TIME + 0.005, "lobp": lo_p, "lobn": lo_n,
+                                            "vlo": 0 * TIME + 1.8})
     (tmp_path / "lo_path.data").write_text((tmp_path / "lo_path.data").read_text().replace("e-08", "e-0x", 3))
     assert lo_path.main([]) == 1
 
@@ -128,7 +133,8 @@ def test_isolation_is_taken_against_the_lo_power_the_run_set(tmp_path, monkeypat
     feed = tone_sum(TIME, [(LO, -80, 200, 0.0)])
     balun = tone_sum(TIME, [(LO, -10, 50, 0.0)])
     write_table(tmp_path / "lo_path.data", {"time": TIME, "lop": lo_p, "lon": lo_n, "vif": feed,
-                                            "idd": 0 * TIME + 0.02, "lobp": balun, "lobn": -balun})
+                                            "idda": 0 * TIME + 0.02, "iddlo": 0 * TIME + 0.005, "lobp": balun, "lobn": -balun,
+                                            "vlo": 0 * TIME + 1.8})
 
     def isolation(lo_dbm):
         if lo_dbm is None:
@@ -142,3 +148,85 @@ def test_isolation_is_taken_against_the_lo_power_the_run_set(tmp_path, monkeypat
     assert isolation(None) == pytest.approx(80, abs=0.05)
     assert isolation("-3") == pytest.approx(77, abs=0.05)
     assert isolation("3") == pytest.approx(83, abs=0.05)
+
+
+# GATE OVERSHOOT AND SUPPLIES
+def kicked(rise_at, fall_at, kick, supply, lead=40e-12, width=20e-12):
+    """A gate that sits on its supply while high, with a triangular kick of this height ending lead before each fall."""
+    gate = square(TIME, rise_at, fall_at, 50e-12) / 1.8 * supply
+    phase = (TIME - fall_at + lead + width) % PERIOD
+    return gate + kick * np.clip(1 - np.abs(phase - width / 2) / (width / 2), 0, None)
+
+
+def test_overshoot_of_a_falling_edge_kick_above_a_flat_supply():
+    supply = np.full_like(TIME, 1.98)
+    lo_p = kicked(0.1e-9, 0.1e-9 + PERIOD / 2, 0.06, supply)
+    lo_n = kicked(0.1e-9 + PERIOD / 2, 0.1e-9, 0.0, supply)
+    excess, level = lo_path.overshoot(TIME, lo_p, lo_n, supply)
+    assert level == pytest.approx(1.98, abs=1e-4)
+    assert excess == pytest.approx(0.06, abs=1e-3)
+
+
+def test_overshoot_takes_the_worse_phase_in_either_order():
+    supply = np.full_like(TIME, 1.8)
+    big = kicked(0.1e-9, 0.1e-9 + PERIOD / 2, 0.05, supply)
+    small = kicked(0.1e-9 + PERIOD / 2, 0.1e-9, 0.02, supply)
+    feed = tone_sum(TIME, [(LO, -40, 200, 0.0)])
+    one = lo_path.figures(TIME, big, small, feed, LO, lo_supply=supply)
+    other = lo_path.figures(TIME, small, big, feed, LO, lo_supply=supply)
+    for found in (one, other):
+        assert found["lo_overshoot_mv"] == pytest.approx(50, abs=1)
+        assert found["lo_gate_plateau_v"] == pytest.approx(1.8, abs=1e-4)
+
+
+def test_a_dip_before_the_fall_is_no_overshoot():
+    supply = np.full_like(TIME, 1.8)
+    lo_p = kicked(0.1e-9, 0.1e-9 + PERIOD / 2, -0.05, supply)
+    lo_n = kicked(0.1e-9 + PERIOD / 2, 0.1e-9, -0.05, supply)
+    excess, level = lo_path.overshoot(TIME, lo_p, lo_n, supply)
+    assert excess == pytest.approx(0.0, abs=1e-4)
+    assert level == pytest.approx(1.8, abs=1e-4)
+
+
+def test_a_ringing_supply_and_a_kick_leave_the_plateau_where_it_was():
+    ring = 0.025 * np.sin(2 * np.pi * 830e6 * TIME + 0.4)
+    supply = 1.98 + ring
+    lo_p = kicked(0.1e-9, 0.1e-9 + PERIOD / 2, 0.04, supply)
+    lo_n = kicked(0.1e-9 + PERIOD / 2, 0.1e-9, 0.0, supply)
+    excess, level = lo_path.overshoot(TIME, lo_p, lo_n, supply)
+    assert level == pytest.approx(1.98, abs=2e-3)
+    assert excess == pytest.approx(float(lo_p.max()) - 1.98, abs=2e-3)
+    assert excess > 0.04
+    found = lo_path.figures(TIME, lo_p, lo_n, tone_sum(TIME, [(LO, -40, 200, 0.0)]), LO, lo_supply=supply)
+    assert found["vddlo_mean_v"] == pytest.approx(1.98, abs=1e-3)
+    assert found["vddlo_peak_mv"] == pytest.approx(25, abs=0.5)
+
+
+def test_a_gate_off_its_supply_is_refused():
+    supply = np.full_like(TIME, 1.8)
+    lo_p = kicked(0.1e-9, 0.1e-9 + PERIOD / 2, 0.0, supply)
+    lo_n = kicked(0.1e-9 + PERIOD / 2, 0.1e-9, 0.0, supply)
+    with pytest.raises(ValueError):
+        lo_path.overshoot(TIME, lo_p, lo_n, supply / 2)
+    with pytest.raises(ValueError):
+        lo_path.overshoot(TIME, lo_p, np.full_like(TIME, 0.9), supply)
+
+
+def test_post_prints_the_overshoot_and_fails_without_the_supply(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    supply = np.full_like(TIME, 1.98)
+    lo_p = kicked(0.1e-9, 0.1e-9 + PERIOD / 2, 0.03, supply)
+    lo_n = kicked(0.1e-9 + PERIOD / 2, 0.1e-9, 0.03, supply)
+    columns = {"time": TIME, "lop": lo_p, "lon": lo_n, "vif": tone_sum(TIME, [(LO, -80, 200, 0.0)]),
+               "idda": 0 * TIME + 0.024, "iddlo": 0 * TIME + 0.0055, "lobp": lo_p, "lobn": -lo_p, "vlo": supply}
+    write_table(tmp_path / "lo_path.data", columns)
+    assert lo_path.main(["--stop", "39.9e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["lo_overshoot_mv"]) == pytest.approx(30, abs=1)
+    assert float(printed["lo_gate_plateau_v"]) == pytest.approx(1.98, abs=1e-3)
+    assert float(printed["idd_lo_ma"]) == pytest.approx(5.5, abs=0.01)
+    assert float(printed["idd_a_ma"]) == pytest.approx(24, abs=0.01)
+    assert float(printed["idd_ma"]) == pytest.approx(29.5, abs=0.01)
+    del columns["vlo"]
+    write_table(tmp_path / "lo_path.data", columns)
+    assert lo_path.main(["--stop", "39.9e-9"]) == 1

@@ -259,7 +259,7 @@ C {lab_pin.sym} 1070 410 0 1 {name=l117 lab=chain_p2}
 C {lab_pin.sym} 1070 470 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 1030 440 0 0 {name=l119 lab=chain_n2}
 C {lab_pin.sym} 1070 440 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -750 0 0 {name=MI3AP L=0.15 W=82 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -750 0 0 {name=MI3AP L=0.15 W=84 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -267,8 +267,8 @@ C {lab_pin.sym} 1520 -720 0 1 {name=l121 lab=lo_dp}
 C {lab_pin.sym} 1520 -780 0 1 {name=l122 lab=vddlo}
 C {lab_pin.sym} 1480 -750 0 0 {name=l123 lab=chain_p2}
 C {lab_pin.sym} 1520 -750 0 1 {name=l124 lab=vddlo}
-T {N 37 u P 82 u: drives P 200 N 90, N sets the rise/fall offset near 0} 1560 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -610 0 0 {name=MI3AN L=0.15 W=37 nf=8 mult=1
+T {N 36 u P 84 u: drives P 215 N 85, and lo_dp falls as lo_dn rises for the neutralisation in sr_quad} 1560 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -610 0 0 {name=MI3AN L=0.15 W=36 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1520 -640 0 1 {name=l125 lab=lo_dp}
 C {lab_pin.sym} 1520 -580 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 1480 -610 0 0 {name=l127 lab=chain_p2}
 C {lab_pin.sym} 1520 -610 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MI3BP L=0.15 W=82 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MI3BP L=0.15 W=84 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 1520 -370 0 1 {name=l129 lab=lo_dn}
 C {lab_pin.sym} 1520 -430 0 1 {name=l130 lab=vddlo}
 C {lab_pin.sym} 1480 -400 0 0 {name=l131 lab=chain_n2}
 C {lab_pin.sym} 1520 -400 0 1 {name=l132 lab=vddlo}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -260 0 0 {name=MI3BN L=0.15 W=37 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -260 0 0 {name=MI3BN L=0.15 W=36 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 1520 -290 0 1 {name=l133 lab=lo_dn}
 C {lab_pin.sym} 1520 -230 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 1480 -260 0 0 {name=l135 lab=chain_n2}
 C {lab_pin.sym} 1520 -260 0 1 {name=l136 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -50 0 0 {name=MX3AP L=0.15 W=20.5 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -50 0 0 {name=MX3AP L=0.15 W=21 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 1520 -80 0 1 {name=l138 lab=vddlo}
 C {lab_pin.sym} 1480 -50 0 0 {name=l139 lab=lo_dp}
 C {lab_pin.sym} 1520 -50 0 1 {name=l140 lab=vddlo}
 T {quarter of the stage} 1560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 90 0 0 {name=MX3AN L=0.15 W=9.25 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 90 0 0 {name=MX3AN L=0.15 W=9 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1520 60 0 1 {name=l141 lab=lo_dn}
 C {lab_pin.sym} 1520 120 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1480 90 0 0 {name=l143 lab=lo_dp}
 C {lab_pin.sym} 1520 90 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MX3BP L=0.15 W=20.5 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MX3BP L=0.15 W=21 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -317,7 +317,7 @@ C {lab_pin.sym} 1520 330 0 1 {name=l145 lab=lo_dp}
 C {lab_pin.sym} 1520 270 0 1 {name=l146 lab=vddlo}
 C {lab_pin.sym} 1480 300 0 0 {name=l147 lab=lo_dn}
 C {lab_pin.sym} 1520 300 0 1 {name=l148 lab=vddlo}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=MX3BN L=0.15 W=9.25 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=MX3BN L=0.15 W=9 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
