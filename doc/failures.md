@@ -324,3 +324,65 @@ With two ac analyses ahead of a noise analysis in one control block, `setplot no
 
 On the shared machine numpy's OpenBLAS threads made the model bench's tone fits about seven times
 slower. spruce.model_bench sets OPENBLAS_NUM_THREADS=1 before numpy loads.
+
+## LO gate overshoot: coupling against supply ringing
+
+lo_path now prints the gate's settled high level (the local vddlo's median over whole cycles plus
+the gate's median offset from it in the middle half of each high interval), the overshoot above it
+and the local vddlo's own peak above its mean. On the landed extracted quad (P 200, N 90), `signoff
+sim signoff/spruce_ring.toml lo_path --corner tt,ff_hot --samples 0` gave an overshoot of 84.2 mV at
+tt and 69.5 mV at ff_hot. The same runs from a scratch copy of the bench whose harness fed vddlo
+through 1 pH instead of 1 nH (not committed) gave these figures:
+
+| Extracted quad, landed sizes | tt, 1 nH | tt, 1 pH | ff_hot, 1 nH | ff_hot, 1 pH |
+|---|---|---|---|---|
+| Overshoot (mV) | 84.2 | 84.8 | 69.5 | 66.6 |
+| vddlo peak above its mean (mV) | 21.8 | 4.6 | 25.8 | 5.0 |
+
+The gate peaks 37 to 39 ps before the falling edge reaches 90%, when the last stage's input starts
+to rise and vddlo sits at its median, and the gate then stands 80 mV (tt) and 62 mV (ff_hot) above
+the local vddlo. So at least 95% of the overshoot is the last stage's gate-drain coupling, and the
+ringing of the 1 nH feed adds nothing at tt and 3 mV at ff_hot.
+
+## Ground bounce at ff_cold_high
+
+With 120 fF from lo_dn to lo_p and from lo_dp to lo_n (ideal capacitors in a scratch copy of the
+extracted netlist, landed sizes), the overshoot fell to 15 to 24 mV at the locked corners but stayed
+at 33.6 mV at ff_cold_high (`signoff sim signoff/crossings/spruce_ring_crossings.toml lo_path
+--corner ff_cold_high --samples 0`), where vddlo stood 62 mV above its mean. A scratch bench that
+saved v(vss) showed vss ringing by 80 mV at about 20 GHz on its 0.2 nH after each edge, while vddlo
+less vss rang by only 11 mV. The gates rose in 38.6 ps and fell in 24.0 ps (without the capacitors),
+so their common mode
+dipped at every crossing and pushed charge through the switch channels into the RF fixture. With the
+last stage's N at 72 um the vddlo peak fell to 19 mV and the overshoot to 20 mV, but the nominal
+offsets moved to -4 ps. Fix: the last stage and the driver's third stage re-balanced together (see
+the entry below), so that the rises and falls come closer and lo_dp falls as lo_dn rises.
+
+## Neutralisation with MIM capacitors
+
+Four cap_mim_m3_1 of 5.4 by 5.4 um, one beside each half of the last stage, matched in `signoff
+extract signoff/sr_quad.toml`, but spruce/merge_fingers.py reads every X line as a MOS device and
+stops with "no w on X15", so `make extract` fails on any kit capacitor in the quad. The MIM also
+follows the passives corner while the gate-drain capacitance does not. Simulated as the kit's MIM in a
+scratch copy of the extracted netlist (P 230, N 60, stage 3 N 33 P 90), it left 30.5 mV at ff_hot (low capacitors) and
+a 60.1 ps rise at ss_hot (high capacitors). Fix: finger capacitors of metal 1 and 2 drawn below each
+half in layout/sr_quad.tcl, 108.6 fF from lo_dn to lo_p and 108.5 fF from lo_dp to lo_n in the
+extraction, which carries them as wiring.
+
+## Rising edge at ss_hot_low and vddlo current
+
+The landed design has last stage P 215 and N 85 a phase, driver stage 3 N 36 and P 84 with its
+cross-coupled pair at a quarter, and the finger capacitors above. On the extracted quad (`signoff sim
+signoff/spruce_ring.toml lo_path --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0` and the
+crossings configuration with `--samples 0`) the overshoot is 16.5 to 28.0 mV everywhere, and the rises are at most 58.9 ps except 60.4 ps at
+ss_hot_low. vddlo draws 5.53 mA at tt, 0.35 mA above the landed 5.18 mA. The worst skew of eight
+samples is 2.68 ps at ss_cold (`signoff sim signoff/spruce_ring.toml lo_path --corner
+tt,ss_cold,ss_hot,ff_hot`). Each try below scaled the
+device widths in scratch copies of the netlists and the extracted quad:
+- cross-coupled pair of stage 3 at a fifth: 5.45 mA, ss_hot_low 60.1 ps, ff_hot 29.0 mV, and with
+  10 fF more neutralisation 32.1 mV at ff_cold_high, where the ground bounce came back
+- last stage P 205 N 80, stage 3 N 35 P 80: 5.41 mA, but 61.8 ps at ss_hot_low and 60.6 ps at ss_hot
+- stage 3 N 40 P 93 with the pair at a fifth: 58.6 ps at ss_hot_low, but 5.54 mA and 30.3 mV at ff_hot
+- 64 units of decoupling instead of 44 with the pair at a fifth: 59.4 ps at ss_hot_low, for
+  18,000 um2 more MIM
+The rise at ss_hot_low and the vddlo current stay open.
