@@ -18,11 +18,14 @@ FIGURES = {
         ("pair_vov_v", "min"),
         ("tail_headroom_v", "min"),
         ("bleed_headroom_v", "min"),
+        ("switch_gate_channel_max_v", "max"),
     ],
     "lo_path": [
         ("skew_ps", "max"),
         ("isolation_db", "min"),
         ("idd_ma", "max"),
+        ("idd_a_ma", "max"),
+        ("idd_lo_ma", "max"),
         ("rise_p_ps", "max"),
         ("rise_n_ps", "max"),
         ("fall_p_ps", "max"),
@@ -30,6 +33,8 @@ FIGURES = {
         ("duty_p_pct", "range"),
         ("duty_n_pct", "range"),
         ("lo_gate_max_v", "max"),
+        ("lo_gate_plateau_v", "range"),
+        ("lo_overshoot_mv", "max"),
         ("lo_gate_min_v", "min"),
         ("balun_cg_ma", "range"),
         ("balun_cs_ma", "range"),
@@ -98,14 +103,15 @@ def worst(values, sense):
     return (min(values), max(values))
 
 
-def limits(limits_file):
-    """The specification's rows by figure, leaving out the stretch rows and those held at typical only."""
-    rows = tomllib.loads(Path(limits_file).read_text())["spec"]
+def limits(*row_files):
+    """The rows of the specification and of the project by figure, leaving out the stretch rows and those
+    held at typical only."""
     found = {}
-    for row in rows:
-        if row.get("stretch") or row.get("corners") == ["tt"]:
-            continue
-        found.setdefault(row["figure"], []).append(row)
+    for path in row_files:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if row.get("stretch") or row.get("corners") == ["tt"]:
+                continue
+            found.setdefault(row["figure"], []).append(row)
     return found
 
 
@@ -157,12 +163,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="spruce.crossings")
     parser.add_argument("runs", help="folder holding one signoff --out folder for each bench")
     parser.add_argument("--limits", default="signoff/spruce_ring.limits.toml")
+    parser.add_argument("--project", default="signoff/spruce_ring.toml", help="the project's own rows, judged too")
     parser.add_argument("--config", default="signoff/crossings/spruce_ring_crossings.toml")
     parser.add_argument("--bench", action="append", help="BENCH or BENCH=OUT_FOLDER; default every bench")
     args = parser.parse_args(argv)
     try:
         corners = corner_names([args.limits, args.config])
-        rows = limits(args.limits)
+        rows = limits(args.limits, args.project)
         out = []
         for entry in args.bench or list(FIGURES):
             bench, _, folder = entry.partition("=")

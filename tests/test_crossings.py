@@ -79,8 +79,23 @@ def test_command_fails_on_a_garbled_log(tmp_path, capsys):
     runs = tmp_path / "function" / "spec" / "function" / "tt_f_rf_902500000.0"
     runs.mkdir(parents=True)
     (runs / "post.log").write_text("gain_db = nan-ish\n")
-    arguments = [str(tmp_path), "--limits", str(limits), "--config", str(config), "--bench", "function"]
+    arguments = [str(tmp_path), "--limits", str(limits), "--project", str(config), "--config", str(config),
+                 "--bench", "function"]
     assert crossings.main(arguments) == 1
     (runs / "post.log").write_text("gain_db = -4.7\n")
     assert crossings.main(arguments) == 0
     assert "| tt | -4.7 near |" in capsys.readouterr().out
+
+
+def test_rows_of_the_project_are_judged_beside_the_specification(tmp_path):
+    locked = tmp_path / "limits.toml"
+    locked.write_text('[[spec]]\nname = "iip3"\nfigure = "two_tone.iip3_dbm"\nmin = 10.0\nunit = "dBm"\n'
+                      '[[spec]]\nname = "supply"\nfigure = "lo_path.idd_ma"\nmax = 30.0\ncorners = ["tt"]\n')
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "iip3_margin"\nfigure = "two_tone.iip3_dbm"\nmin = 13.5\nunit = "dBm"\n')
+    rows = crossings.limits(locked, project)
+    assert [row["min"] for row in rows["two_tone.iip3_dbm"]] == [10.0, 13.5]
+    assert "lo_path.idd_ma" not in rows
+    assert crossings.judge(12.0, rows["two_tone.iip3_dbm"]) == "miss"
+    assert crossings.judge(13.8, rows["two_tone.iip3_dbm"]) == "near"
+    assert crossings.judge(12.0, crossings.limits(locked)["two_tone.iip3_dbm"]) == ""
