@@ -66,10 +66,7 @@ def edge_time(time, volts, rising):
 
 def duty(time, volts):
     low, high = swing(volts)
-    rises = crossings(time, volts, (low + high) / 2, True)
-    if len(rises) < 2:
-        raise ValueError("fewer than two periods in the window")
-    keep = (time >= rises[0]) & (time <= rises[-1])
+    keep = whole_cycles(time, volts)
     step = np.gradient(time[keep])
     return float(np.sum(step * (volts[keep] > (low + high) / 2)) / np.sum(step))
 

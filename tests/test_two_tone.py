@@ -103,19 +103,24 @@ def test_headroom_below_saturation_stays_negative():
     assert found["tail_headroom_v"] == pytest.approx(-0.10, abs=1e-3)
 
 
-def test_post_prints_headroom_and_fails_without_a_column(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run_post(folder, monkeypatch, capsys, option, record_name, columns):
+    """The post on a known two-tone record and one side record; its exit code and printed figures."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     vif, vfix = record()
-    write_table(tmp_path / "two_tone.data", {"time": TIME, "vif": vif, "vfix": vfix})
-    write_table(tmp_path / "headroom.data", margins())
-    assert two_tone.main(["--headroom", "headroom.data"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    write_table(folder / "two_tone.data", {"time": TIME, "vif": vif, "vfix": vfix})
+    write_table(folder / record_name, columns)
+    code = two_tone.main([option, record_name])
+    return code, dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n") if " = " in line)
+
+
+def test_post_prints_headroom_and_fails_without_a_column(tmp_path, monkeypatch, capsys):
+    code, printed = run_post(tmp_path, monkeypatch, capsys, "--headroom", "headroom.data", margins())
+    assert code == 0
     assert float(printed["tail_headroom_v"]) == pytest.approx(0.17, abs=1e-3)
     assert float(printed["bleed_headroom_v"]) == pytest.approx(0.08, abs=1e-3)
     partial = margins()
     del partial["tail"]
-    write_table(tmp_path / "headroom.data", partial)
-    assert two_tone.main(["--headroom", "headroom.data"]) == 1
+    assert run_post(tmp_path, monkeypatch, capsys, "--headroom", "headroom.data", partial)[0] == 1
     assert two_tone.main(["--headroom", "missing.data"]) == 1
 
 
@@ -166,15 +171,10 @@ def test_gate_to_drain_counts_an_off_gate_below_its_terminal():
 
 
 def test_post_prints_switch_voltages_and_fails_without_a_net(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    vif, vfix = record()
-    write_table(tmp_path / "two_tone.data", {"time": TIME, "vif": vif, "vfix": vfix})
-    write_table(tmp_path / "switch_terminals.data", switch_nets())
-    assert two_tone.main(["--switches", "switch_terminals.data"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    code, printed = run_post(tmp_path, monkeypatch, capsys, "--switches", "switch_terminals.data", switch_nets())
+    assert code == 0
     assert float(printed["switch_gate_channel_max_v"]) == pytest.approx(2.2, abs=1e-6)
     partial = switch_nets()
     del partial["ifqn"]
-    write_table(tmp_path / "switch_terminals.data", partial)
-    assert two_tone.main(["--switches", "switch_terminals.data"]) == 1
+    assert run_post(tmp_path, monkeypatch, capsys, "--switches", "switch_terminals.data", partial)[0] == 1
     assert two_tone.main(["--switches", "missing.data"]) == 1
