@@ -13,5 +13,6 @@ rif if_p if_n 200
 vrf1 rf_src1 0 dc 0 sin(0 {rf_emf} {f_rf1})
 vrf2 rf_src rf_src1 dc 0 sin(0 {rf_emf} {f_rf2})
 .include ../../benches/two_tone_stimulus.inc
+.tran 2p 80n 0 2p
 
 .end
