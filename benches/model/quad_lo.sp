@@ -1,9 +1,10 @@
 * QUAD AND LO PATH IN THE WHOLE CIRCUIT
 * At 0 dBm a tone the quad is past its cubic range (its IM3 falls by 32 dB from 0 to -6 dBm), and the model
-* fitted there put the chain's IIP3 2.9 dB low. At -6 dBm the IM3 products stand more than 30 dB above the
-* fit's floor, which the runner checks. All three from the model bench at tt on the extracted quad.
+* fitted there put the chain's IIP3 2.9 dB low. -4 dBm from 50 ohm puts about -5 dBm on the terminals after
+* the fixture's loss, where the IM3 products stand 30 to 47 dB above the fit's floor, which the runner checks
+* (model bench at the five corners on the extracted quad). At -6 dBm the cold corners kept only 24 dB.
 .param lo_dbm = 0 f_lo = 732.5e6
-.param f_rf1 = 892.5e6 f_rf2 = 912.5e6 rf_dbm = -6
+.param f_rf1 = 892.5e6 f_rf2 = 912.5e6 rf_dbm = -4
 .param rf_emf = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))}
 
 .include ../harness.inc

@@ -472,3 +472,15 @@ tt,ss_cold,ss_hot,ff_hot`). Each try below scaled the device widths in scratch c
 - 64 units of decoupling instead of 44 with the pair at a fifth: 59.4 ps at ss_hot_low, for
   18,000 um2 more MIM
 The rise at ss_hot_low and the vddlo current stay open.
+
+## Planted tail fault stopped the model bench at ss_cold
+
+With the quad driven through the fixture at -6 dBm, the fixture's loss left the quad's IM3 only
+24.2 dB above the fit's floor at ss_cold and 27.4 dB at sf_cold, and under the planted fault
+if_tail_digit_dropped the starved buffer's input pulled it to 18.8 dB at ss_cold. The model bench
+then refused its fit and exited 1, so CI counted no value for gsm_margin there and the fault was not
+caught (`.ci/run` on a clean clone). Fix: the quad's deck drives -4 dBm, about -5 dBm at the
+terminals. The IM3 products then stand 29.8 to 47.1 dB above the floor over the five corners and
+24.6 dB at ss_cold under the fault, and the model's IIP3 moves by 0.1 dB or less (`signoff sim
+signoff/spruce_ring.toml model` at the five corners, and on a copy with the patch at tt, ss_cold and
+sf_cold). The bench's 20 dB floor check is unchanged.
