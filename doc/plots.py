@@ -125,8 +125,8 @@ def linearity(args):
         axes.plot(sweep, lines[corner][1], "--", color=color, linewidth=1)
     axes.set_xlabel("available source power a tone (dBm)")
     axes.set_ylabel("power at the IF load (dBm)")
-    axes.set_title("Two tones at 890 and 910 MHz: transistors read over 80 to 130 ns (points), model (lines)",
-                   fontsize=9)
+    axes.set_title("Two tones at 890 and 910 MHz\ntransistors read over 80 to 130 ns (points), model (lines)",
+                   fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, "linearity.png", args.out)

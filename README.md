@@ -19,107 +19,122 @@ square wave at the switch gates, so the quad's linearity does not depend on LO p
                                            │      rf_p/rf_n ─▶ RF     IF ─ if_qp/if_qn ─┐
                                            ▼                                             │
                                      [sr_if_buffer] ◀────────────────────────────────────┘
-                                      300 ohm termination, IF low-pass, coupling,
+                                      600 ohm termination, IF low-pass, coupling,
                                       degenerated NMOS pair, R loads with bleed ─▶ if_p/if_n (200 ohm SAW)
 ```
 
 ## Results
 
 doc/datasheet.md describes the IP for its user, with every row at every corner, the behavioural
-model, the GSM intermodulation margin, the noise figure estimate, return loss, P1dB and the plots.
+model, the GSM intermodulation margin, the noise figure estimate and its sources, return loss, P1dB
+and the plots.
 
-The figures below come from `make signoff` at commit 8d1d0d3, which ran `signoff run` on
-signoff/spruce_ring.toml and signoff/sr_quad.toml as CI does. `.ci/run` on a clean clone of commit
-42f7b09 (20 min 0 s on 8 cores, 67.3 CPU-minutes) gave the same figures, except the GSM margin and
-the model's gain error, which moved in the third decimal with two changes to the model bench. Every row of the whole circuit
-simulates the quad from its layout: Magic's capacitance-only extraction with each device's fingers
-joined (build/extracted/sr_quad_merged.spice), with the other four blocks as schematics. signoff
-labels such figures "on the schematic" because four of the five blocks are not drawn. The corners
-are those of the locked limits, tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot
-(1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low passives), plus sf_cold (sf, 1.62 V,
--40 C, high passives), a crossing kept as a corner of the project's own. Isolation and skew are the
-worst of eight fixed-seed mismatch samples at each of the four locked corners.
+The figures below come from `.ci/run` on a clean clone of commit db0fb09 (9 min 1 s on 8 cores,
+31.5 CPU-minutes), which ran `signoff run` on signoff/spruce_ring.toml and signoff/sr_quad.toml.
+Every row of the whole circuit simulates the quad from its layout: Magic's capacitance-only
+extraction with each device's fingers joined (build/extracted/sr_quad_merged.spice), with the other
+four blocks as schematics. signoff labels such figures "on the schematic" because four of the five
+blocks are not drawn. The corners are those of the locked limits, tt (1.80 V, 27 C), ss_cold
+(1.62 V, -40 C, high passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
+passives), plus sf_cold (sf, 1.62 V, -40 C, high passives), a crossing kept as a corner of the
+project's own. Isolation and skew are the worst of eight fixed-seed mismatch samples at each of the
+four locked corners.
 
 | Row | Limit | Worst, where | Range | Source | Status |
 |---|---|---|---|---|---|
-| Input IP3 (two_tone) | at least +10 dBm | +14.31 dBm, ss_hot | +14.31 to +15.65 dBm | extracted quad | met |
-| Input IP3, stretch, tt | at least +15 dBm | +15.59 dBm | | extracted quad | met |
-| Transducer gain (two_tone) | at least -5 dB | -3.88 dB, ss_hot | -3.88 to -2.95 dB | extracted quad | met |
-| Conversion gain, 890 to 915 MHz (function) | at least -5 dB | -3.64 dB, ss_hot, 915 MHz | -3.64 to -2.73 dB | extracted quad | met |
-| LO-to-IF isolation (lo_path) | at least 35 dB | 75.4 dB, ff_hot sample 3 | 75.4 to 86.9 dB | extracted quad | met |
-| LO skew at the quad gates (lo_path) | at most 15 ps | 6.39 ps, ss_cold sample 1 | 0.17 to 6.39 ps | extracted quad | met |
-| Supply current, tt (lo_path) | at most 30 mA | 29.11 mA | | extracted quad | met |
-| Bias start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 0.9999, ff_hot | 0.9999 to 1.0002 | extracted quad | met |
+| Input IP3 (two_tone) | at least +10 dBm | +13.90 dBm, ss_hot | +13.90 to +15.05 dBm | extracted quad | met |
+| Input IP3, stretch, tt | at least +15 dBm | +15.05 dBm | | extracted quad | met |
+| Transducer gain (two_tone) | at least -5 dB | -3.24 dB, ss_hot | -3.24 to -1.28 dB | extracted quad | met |
+| Conversion gain, 890 to 915 MHz (function) | at least -5 dB | -2.92 dB, ss_hot, 890 MHz | -2.92 to -1.05 dB | extracted quad | met |
+| LO-to-IF isolation (lo_path) | at least 35 dB | 76.2 dB, ff_hot sample 1 | 76.2 to 85.7 dB | extracted quad | met |
+| LO skew at the quad gates (lo_path) | at most 15 ps | 2.53 ps, ss_hot sample 1 | 0.40 to 2.53 ps | extracted quad | met |
+| Supply current, tt (lo_path) | at most 30 mA | 24.06 mA | | extracted quad | met |
+| Bias start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 1.0004, ss_cold, 100 ns | 0.9999 to 1.0004 | extracted quad | met |
 | Start-up leg current (startup) | at most 1% | 3.8e-6 %, ff_hot | | extracted quad | met |
 | Bias loop gain margin (bias_loop) | at least 2 dB | 4.31 dB, ff_hot | 4.31 to 5.02 dB | extracted quad | met |
-| Model against transistor gain, tt (model) | at most 0.5 dB | 0.15 dB | 0.13 to 0.16 dB over the corners | model and extracted quad | met |
-| GSM intermodulation margin (model), the project's own row | at least 7.7 dB | 16.5 dB, ss_hot | 16.5 to 20.2 dB | model | met |
-| Quad alone, IIP3 (sr_quad.toml, quad) | at least +20 dBm | +20.48 dBm, ss_hot | +20.48 to +25.88 dBm | extracted quad (Magic's netlist) | met |
+| Model against transistor gain, tt (model) | at most 0.5 dB | 0.010 dB | | model and extracted quad | met |
+| GSM intermodulation margin (model), the project's own row | at least 8.4 dB | 15.7 dB, ss_hot | 15.7 to 19.0 dB | model | met |
+| IIP3 margin (two_tone), the project's own row | at least +13.5 dBm | +13.90 dBm, ss_hot | | extracted quad | met |
+| Gain margin (two_tone), the project's own row | at least -4.5 dB | -3.24 dB, ss_hot | | extracted quad | met |
+| Supply current, tt, nominal and eight samples (lo_path), the project's own rows | at most 26.5 and 27.5 mA | 24.06 and 24.79 mA | | extracted quad | met |
+| Gate overshoot above its settled level (lo_path), the project's own row | at most 30 mV | 28.3 mV, ff_hot | 17.2 to 28.3 mV | extracted quad | met |
+| Gate rise, 10 to 90% (lo_path), the project's own rows | at most 60 ps | 58.9 ps, ss_hot | 42.1 to 58.9 ps | extracted quad | met |
+| Noise figure estimate (model), the project's own row | at most 13 dB | 15.2 dB, ss_hot | 13.3 to 15.2 dB | model | open |
+| Quad alone, IIP3 (sr_quad.toml, quad) | at least +20 dBm | +20.09 dBm, ss_hot | +20.09 to +25.33 dBm | extracted quad (Magic's netlist) | met |
 
-The model's IIP3 lies within 0.5 dB of the two-tone bench at every corner (+16.05 against +15.59 dBm
-at tt, +14.84 against +14.90 dBm at ss_cold). Its noise figure estimate is 16.7 to 18.8 dB, and
-the GSM row's limit of 7.7 dB is the margin that an IIP3 of exactly +10 dBm at the IP's terminals
-gives in the same test (doc/datasheet.md).
+Every row of the specification is met. The noise figure row is open in signoff/pending with its best
+figure after the recorded attempts of doc/failures.md. The IF buffer runs at 14.6 mA, so that the
+DCS1800 mode that is to come can stay under 33 mA, with a wide, degenerated pair, degenerated bleed
+sources, 300 ohm terminations and a 58 ohm, 4 pF low-pass. The last LO stage is neutralised by finger
+capacitors from the other phase's input.
 
 Five planted faults run in the same CI run. The buffer's inputs joined on if_qp fails function_tt,
 and the start-up sense device's gate on vss fails startup_release at every corner. The IF tail
-mirror typed 96 for 896 fails gsm_margin at every corner, on the model, and iip3 in a second entry.
-The quad's layout with one switch half on the wrong IF net fails lvs in signoff/sr_quad.toml. The
-start-up leg left open is no longer caught, because the core now starts without it, and stands in
-signoff/pending. sr_quad passes DRC in both of the kit's decks and LVS.
+mirror typed 65 for 650 fails gsm_margin at every corner on the model (-15.0 to -10.7 dB), and iip3
+in a second entry (-1.4 to +1.1 dBm). The quad's layout with one switch half on the wrong IF net
+fails lvs in signoff/sr_quad.toml. The start-up leg left open is still not caught, because the core
+starts without it, and stands in signoff/pending. sr_quad passes DRC in both of the kit's decks and
+LVS.
 
 The same run also printed these figures, which have no limit:
-- the RF fixture loses 0.61 dB into 200 ohm, which the IIP3 figure takes off the source power
-- both LO phases stay within 47.7 to 52.0% duty over every sample
-- 10 to 90% edges at the quad gates fall in 32 to 45 ps and rise in 42 to 49 ps at tt and ff_hot,
-  but take up to 63 ps to rise at ss_cold and ss_hot (signoff/pending, lo_edge_time)
+- vdda carries 18.53 mA and vddlo 5.53 mA at tt, nominal
+- both LO phases stay within 47.3 to 52.4% duty over every sample
+- 10 to 90% edges at the gates rise in 41.9 to 59.1 ps and fall in 34.8 to 48.0 ps over every
+  sample
+- the RF fixture loses 0.61 dB into 200 ohm, which the IIP3 figure takes off the source power, and
+  0.98 to 1.06 dB into the IP's own input impedance (model bench)
 - one switch measures 9.7 ohm at tt and 14.2 ohm at ss_hot (model bench), above the plan's 6 and
   10 ohm (signoff/pending, switch_on_resistance)
-- the supply current at tt reaches 29.95 mA in one of the eight mismatch samples of lo_path, which
-  no row judges, so the 30 mA row has less margin on silicon than its nominal figure shows
 
 ### LO gate voltage
 
-lo_path prints the peak and least voltage of lo_p and lo_n. With vddlo at 1.98 V (ff_hot) the gates
-reach 2.05 V, and 2.06 V at the crossings ff_cold_high and split_lo_high. The least is -0.10 V
-(ss_cold). The SkyWater SKY130 PDK documentation (Device Details, 1.8V NMOS FET, Spice Model
-Information) gives VGS and VDS of 0 to 1.95 V as the range where the models of the 1.8 V devices
-are valid, so the switches' and the last stage's gates see up to 0.11 V beyond it, with the RF
-idle. The overshoot comes from the input edge coupling through the last stage's gate-drain
-capacitance. This is listed in signoff/pending (lo_gate_overshoot).
+lo_path prints the peak of lo_p and lo_n, their settled high level (the local vddlo plus the gates'
+median offset from it in the middle of each high interval) and the overshoot between the two. The
+gates sit at vddlo for half of each cycle, so at vddlo 1.98 V (ff_hot) they settle at 1.977 V and peak
+at 2.006 V in the worst sample. two_tone prints the largest voltage from a switch's gate to its
+lower channel terminal over the two-tone window: 2.01 V at tt and 2.18 V at ff_hot. The SkyWater
+SKY130 PDK documentation (Device Details, 1.8V NMOS FET, Operating Voltages where SPICE models are
+valid) gives VGS and VDS of 0 to 1.95 V, so at the top of the supply range every 1.8 V device in the
+LO path runs beyond the models' range for half of each cycle, whatever the driver does. Runs with a
+1 pH vddlo feed showed that at least 95% of the overshoot of the unneutralised stage was its input
+edge coupling through its gate-drain capacitance (doc/failures.md), which the neutralising
+capacitors now cancel.
 
 ### Extracted quad against schematic
 
 At tt and ss_cold, schematic from `signoff sim signoff/spruce_ring.toml two_tone lo_path --corner
-tt,ss_cold --schematic` (the schematic no longer carries wire loads on lo_p and lo_n) and extracted
-from the CI run above. Skew and isolation are the worst of eight samples.
+tt,ss_cold --schematic` at commit db0fb09 and extracted from the CI run above. The schematic carries
+neither the quad's wiring nor its neutralising finger capacitors, which exist in the layout alone.
+Skew and isolation are the worst of eight samples, the other lo_path figures nominal.
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted |
 |---|---|---|---|---|
-| IIP3 (dBm) | +15.59 | +15.59 | +14.89 | +14.90 |
-| Gain (dB) | -2.95 | -2.95 | -3.07 | -3.07 |
-| Isolation (dB) | 82.7 | 76.7 | 85.0 | 76.1 |
-| Skew (ps) | 0.92 | 0.88 | 7.40 | 6.39 |
-| Rise at lo_p, without mismatch (ps) | 41.4 | 48.0 | 49.8 | 62.2 |
+| IIP3 (dBm) | +15.01 | +15.05 | +14.58 | +14.68 |
+| Gain (dB) | -1.89 | -1.93 | -2.61 | -2.64 |
+| Isolation (dB) | 82.7 | 78.6 | 85.6 | 78.5 |
+| Skew (ps) | 0.72 | 1.08 | 5.98 | 1.90 |
+| Rise at lo_p (ps) | 40.6 | 46.1 | 48.9 | 56.2 |
+| Gate overshoot (mV) | 95.2 | 21.6 | 131.9 | 25.1 |
+| Supply current (mA) | 23.17 | 24.06 | 17.14 | 17.88 |
 
-The extraction puts 127 fF of wiring on lo_p and 128 fF on lo_n (1.1% apart, build/extracted/
-sr_quad.spice), which slows the rising edges. Its LO-to-IF coupling lowers the isolation by 6 to
-9 dB, still 40 dB inside the row. lo_path at tt without mismatch gave a skew of 0.35 ps on the
-schematic and 0.32 ps on the extracted quad (the CI run's nominal lo_path at tt). The extracted rise
-at ss_cold without mismatch comes from the nominal run of `make skew30`.
+The extraction puts 245.1 fF on lo_p and 246.6 fF on lo_n (0.6% apart, build/extracted/sr_quad.spice),
+of which 108.6 and 108.5 fF are the finger capacitors to the other phase's input. With the wiring,
+they take the overshoot from about 95 to 22 mV at tt, and cost 0.9 mA of vddlo current and 5 to
+7 ps of rise against the schematic.
 
 ### Crossings
 
 `make crossings` runs the whole circuit outside CI at eleven crossings of process, supply,
 temperature and passives, including both supply splits, on the extracted quad with lo_path on the
-same eight seeds. No crossing misses a row or comes within 0.5 dB, 1 ps or 0.005 of one. The least
-IIP3 is +13.79 dBm (fs_hot), and sf_cold, where the IIP3 was least before the IF pair's bias was
-changed, is kept as a corner in CI. The thirty-sample skew run at ss_cold gave a worst sample of
-6.62 ps (sigma 1.75 ps). doc/crossings.md holds every figure with its command.
+same eight seeds. No crossing misses a row of the specification or comes within its guard. Three
+crossings with low resistors at 85 C fall under the project's 13.5 dBm IIP3 margin (+12.56 dBm at
+ff_hot_low_vdd), the rise at ss_hot_low reaches 60.3 ps, and the IF pair and bleed sources run short of
+headroom there; each is listed in signoff/pending. The thirty-sample skew run at ss_cold_low, the
+crossing with the largest worst sample, gave 6.23 ps (sigma 0.91 ps). doc/crossings.md holds every
+figure with its command.
 
 `make buffer` runs the IF buffer alone with its bias, fed two tones at 160 and 180 MHz of
--12.5 dBm each from 100 ohm a side, the quad's source impedance. No row uses this bench. At the
-crossings it reads +10.1 to +12.2 dBm at the buffer's input (doc/crossings.md).
+-12.5 dBm each from 100 ohm a side. No row uses this bench.
 
 ## Ports
 
@@ -137,10 +152,11 @@ crossings it reads +10.1 to +12.2 dBm at the buffer's input (doc/crossings.md).
 ```
 make          # netlists, layout and extraction, signoff on every configuration, the table
 make test     # pytest for the measurement code, then the same
-make crossings  # the crossings of the specification's ranges, outside CI (about 15 minutes)
+make crossings  # the crossings of the specification's ranges, outside CI (about 6 minutes on 8 cores)
 make skew30   # thirty mismatch samples of lo_path at SKEW_CORNER (default ss_cold)
 make picture  # doc/sr_quad.png from the GDS that signoff extract writes
 make return_loss p1db linearity lo_gates  # receiver figures outside CI (doc/datasheet.md)
+make buffer   # the IF buffer alone at the four locked corners
 make plots    # the datasheet's plots from the runs above and a whole signoff run
 ```
 
@@ -166,7 +182,7 @@ The project needs these tools, which come with the machine image:
 | KLayout | DRC (through signoff) and the layout picture |
 | signoff | the project's sign-off. Only its last line, SIGNOFF PASS, is signed off. |
 | sky130A under PDK_ROOT | device models and xschem symbols |
-| Python 3 with numpy, pytest and matplotlib | measurements, the model, the plots and the tests (requirements.txt) |
+| Python 3 with numpy, scipy, pytest and matplotlib | measurements, the model, the plots and the tests (requirements.txt) |
 
 signoff reads signoff/spruce_ring.toml, which includes signoff/spruce_ring.limits.toml, a copy of
 the locked limits, and signoff/sr_quad.toml, the drawn quad on its own (kind analog). What is not met or not built yet is listed in signoff/pending, which .ci/run

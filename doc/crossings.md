@@ -48,12 +48,11 @@ the specification's rows and the project's own rows of signoff/spruce_ring.toml 
   three have low resistors and 85 C, where the pair runs at its largest Vov (0.15 V) and the bleed
   sources nearly leave saturation. They are listed in signoff/pending (crossing_iip3_margin) rather
   than kept as corners, because CI would then fail the margin row there.
-- The gates overshoot their settled level by 16.5 to 27.7 mV at every crossing with the LO at
-  0 dBm, against 70 to 114 mV before the last stage was neutralised. With the LO at +3 dBm the worst
+- The gates overshoot their settled level by at most 27.7 mV at every crossing with the LO at
+  0 dBm. With the LO at +3 dBm the worst
   sample at ff_hot reaches 34.2 mV (signoff/pending, lo_overshoot_high_lo).
 - Rising edges stay at or under 59.1 ps except at ss_hot_low, where lo_p rises in 60.3 ps nominal
-  and 60.6 ps in the worst sample (signoff/pending, lo_edge_time). They were 61 to 67 ps at the slow
-  crossings before.
+  and 60.6 ps in the worst sample (signoff/pending, lo_edge_time).
 - The gates sit at 2.00 V at ff_cold_high and split_lo_high, where vddlo is 1.98 V, and a switch
   sees up to 2.19 V from gate to its lower channel terminal during the two-tone run. Both lie above
   the 1.95 V of the kit's model range whatever the driver does (doc/datasheet.md).
@@ -64,8 +63,7 @@ the specification's rows and the project's own rows of signoff/spruce_ring.toml 
 - The IF pair keeps 0.137 V above Vdsat at the two-tone peak at ff_hot_low_vdd and 0.146 V at
   fs_hot, under the 0.15 V of the plan; the bleed sources keep 0.010 V at ss_hot_low and 0.012 V
   at split_lo_high, and the tail 0.117 V there (signoff/pending). The vcm_if replica source in
-  sr_bias now keeps 0.027 V above Vdsat at fs_hot (a .op of the bias and buffer at that corner),
-  where it sat 0.007 V below before.
+  sr_bias keeps 0.027 V above Vdsat at fs_hot (a .op of the bias and buffer at that corner).
 - The buffer alone (buffer_two_tone, two tones from 100 ohm a side at -12.5 dBm) reads +7.5 to
   +12.1 dBm at its own input. The 300 ohm terminations put more of the source's voltage on the
   gates than the bench's level was chosen for, so its pair headroom falls to 0.06 V at
