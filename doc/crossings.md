@@ -49,8 +49,8 @@ the specification's rows and the project's own rows of signoff/spruce_ring.toml 
   sources nearly leave saturation. They are listed in signoff/pending (crossing_iip3_margin) rather
   than kept as corners, because CI would then fail the margin row there.
 - The gates overshoot their settled level by at most 27.7 mV at every crossing with the LO at
-  0 dBm. With the LO at +3 dBm the worst
-  sample at ff_hot reaches 34.2 mV (signoff/pending, lo_overshoot_high_lo).
+  0 dBm. With the LO at +3 dBm the worst sample at ff_hot reaches 34.2 mV (signoff/pending,
+  lo_overshoot_high_lo).
 - Rising edges stay at or under 59.1 ps except at ss_hot_low, where lo_p rises in 60.3 ps nominal
   and 60.6 ps in the worst sample (signoff/pending, lo_edge_time).
 - The gates sit at 2.00 V at ff_cold_high and split_lo_high, where vddlo is 1.98 V, and a switch
