@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from spruce import p1db, two_tone, waves
+from spruce.model_bench import SETTLED_START, SETTLED_STOP
 from spruce.crossings import corner_of
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
@@ -74,9 +75,8 @@ def gain_band(args):
 
 
 # FUNDAMENTAL AND IM3 AGAINST INPUT POWER
-# The transistor points are read after 80 ns, as the model bench reads the buffer, because at -20 dBm the
+# The transistor points are read over the model bench's settled window (80 to 130 ns), because at -20 dBm the
 # two-tone bench's own 30 ns of settling leaves the gate bias transient in the IM3 bins.
-SETTLED_WINDOW = (80e-9, 130e-9)
 def transistor_levels(folder, corners):
     """{corner: [(source dBm a tone, fundamental dBm, IM3 dBm)]} from the two-tone records."""
     folder = Path(folder)
@@ -85,7 +85,7 @@ def transistor_levels(folder, corners):
     found = {}
     for run in sorted(path for path in folder.iterdir() if path.is_dir()):
         corner = corner_of(run.name, corners)
-        table = waves.window(waves.read_table(run / "two_tone.data", ["time", "vif", "vfix"]), *SETTLED_WINDOW)
+        table = waves.window(waves.read_table(run / "two_tone.data", ["time", "vif", "vfix"]), SETTLED_START, SETTLED_STOP)
         level = two_tone.levels(table["time"], table["vif"], table["vfix"], 890e6, 910e6, 730e6)
         found.setdefault(corner, []).append((p1db.level_of(run.name), min(level["fundamental"]), max(level["products"])))
     for corner in corners:

@@ -80,21 +80,27 @@ def cycle_mean(time, values, frequency):
     return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[0]))
 
 
+def high_intervals(time, volts, level):
+    """(rise, fall) times of the whole high intervals of a waveform about a level."""
+    rises, falls = crossings(time, volts, level, True), crossings(time, volts, level, False)
+    intervals = []
+    for start in rises:
+        later = falls[falls > start]
+        if len(later):
+            intervals.append((start, later[0]))
+    return intervals
+
+
 def high_middles(time, volts):
     """Mask of the samples in the middle half of each whole high interval.
 
     The guard of a quarter interval on either side leaves out the rising edge with its overshoot and the
     input edge's kick through the gate-drain capacitance that starts the falling edge.
     """
-    low, high = swing(volts)
-    level = (low + high) / 2
-    rises, falls = crossings(time, volts, level, True), crossings(time, volts, level, False)
     keep = np.zeros(len(time), dtype=bool)
-    for start in rises:
-        later = falls[falls > start]
-        if len(later):
-            quarter = (later[0] - start) / 4
-            keep |= (time >= start + quarter) & (time <= later[0] - quarter)
+    for start, end in high_intervals(time, volts, sum(swing(volts)) / 2):
+        quarter = (end - start) / 4
+        keep |= (time >= start + quarter) & (time <= end - quarter)
     if not np.any(keep):
         raise ValueError("no whole high interval in the window")
     return keep

@@ -126,13 +126,7 @@ def phasors(time, signal, wanted, every):
 
 def high_centres(time, volts, level):
     """Centres of the whole high intervals of a waveform."""
-    rises = lo_path.crossings(time, volts, level, True)
-    falls = lo_path.crossings(time, volts, level, False)
-    centres = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            centres.append((rise + later[0]) / 2)
+    centres = [(rise + fall) / 2 for rise, fall in lo_path.high_intervals(time, volts, level)]
     if len(centres) < 2:
         raise ValueError("fewer than two whole high intervals in the window")
     return np.array(centres)
