@@ -54,23 +54,23 @@ rcopy_n copy_n fix_n 100
 rcopy_load fix_p fix_n 200
 
 * IF LOAD, THE BUFFER'S INPUT NETWORK
-* Each side as in sr_if_buffer: 150 ohm termination, 250 ohm and 1.5 pF low-pass, 5 pF MIM coupling with its
-* bottom plate on the filter side, 2 kohm gate bias to vcm_if. The pair's gate is a 0.3 pF MIM, which is
-* Cgs / (1 + gm R_S) of 0.12 pF and the overlap Cgd (1 + A_v) of 0.17 pF from the pair's .op at tt, plus 10 fF
-* of wiring.
+* Each side as in sr_if_buffer: 300 ohm termination, 58 ohm and 4 pF low-pass, 5 pF MIM coupling with its
+* bottom plate on the filter side, 10 kohm gate bias to vcm_if. The pair's gate is a 0.58 pF MIM: from the
+* pair's .op at tt, Cgs of 0.41 pF less the 60% its source follows, 0.11 pF to the body, and the overlap Cgd
+* of about 0.12 pF times (1 + A_v) with A_v 1.44, plus 10 fF of wiring.
 vcm vcm_if 0 1.3
-XRterm_p 0 if_qp 0 sky130_fd_pr__res_high_po W=8 L=2.4 mult=1 m=1
-XRlp_p filt_p if_qp 0 sky130_fd_pr__res_high_po W=4 L=1.81 mult=1 m=1
-XClp_p filt_p 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
+XRterm_p 0 if_qp 0 sky130_fd_pr__res_high_po W=8 L=6.125 mult=1 m=1
+XRlp_p filt_p if_qp 0 sky130_fd_pr__res_high_po W=12 L=0.86 mult=1 m=1
+XClp_p filt_p 0 sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 m=1
 XCcpl_p gate_p filt_p sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XRgb_p vcm_if gate_p 0 sky130_fd_pr__res_high_po W=1 L=5.12 mult=1 m=1
-XCpair_p gate_p 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
-XRterm_n 0 if_qn 0 sky130_fd_pr__res_high_po W=8 L=2.4 mult=1 m=1
-XRlp_n filt_n if_qn 0 sky130_fd_pr__res_high_po W=4 L=1.81 mult=1 m=1
-XClp_n filt_n 0 sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
+XRgb_p vcm_if gate_p 0 sky130_fd_pr__res_high_po W=1 L=29.6 mult=1 m=1
+XCpair_p gate_p 0 sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8 MF=1 m=1
+XRterm_n 0 if_qn 0 sky130_fd_pr__res_high_po W=8 L=6.125 mult=1 m=1
+XRlp_n filt_n if_qn 0 sky130_fd_pr__res_high_po W=12 L=0.86 mult=1 m=1
+XClp_n filt_n 0 sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 m=1
 XCcpl_n gate_n filt_n sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XRgb_n vcm_if gate_n 0 sky130_fd_pr__res_high_po W=1 L=5.12 mult=1 m=1
-XCpair_n gate_n 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
+XRgb_n vcm_if gate_n 0 sky130_fd_pr__res_high_po W=1 L=29.6 mult=1 m=1
+XCpair_n gate_n 0 sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8 MF=1 m=1
 
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .tran 2p 80n 0 2p

@@ -60,7 +60,7 @@ four locked corners.
 | Gate overshoot above its settled level (lo_path), the project's own row | at most 30 mV | 28.3 mV, ff_hot | 17.2 to 28.3 mV | extracted quad | met |
 | Gate rise, 10 to 90% (lo_path), the project's own rows | at most 60 ps | 58.9 ps, ss_hot | 42.1 to 58.9 ps | extracted quad | met |
 | Noise figure estimate (model), the project's own row | at most 13 dB | 15.2 dB, ss_hot | 13.3 to 15.2 dB | model | open |
-| Quad alone, IIP3 (sr_quad.toml, quad) | at least +20 dBm | +20.09 dBm, ss_hot | +20.09 to +25.33 dBm | extracted quad (Magic's netlist) | met |
+| Quad alone, IIP3 (sr_quad.toml, quad) | at least +20 dBm | +20.69 dBm, ss_hot | +20.69 to +25.33 dBm | extracted quad (Magic's netlist) | met |
 
 Every row of the specification is met. The noise figure row is open in signoff/pending with its best
 figure after the recorded attempts of doc/failures.md. The IF buffer runs at 14.6 mA, so that the

@@ -104,7 +104,7 @@ spruce/model.py to block runs of the same netlists at each corner.
 | Gate overshoot above its settled level (lo_path), mV, project's own | at most 30 | 21.6 | 25.1 | 17.2 | 28.3 | 24.4 | extracted quad |
 | Rise of lo_p and lo_n, 10 to 90% (lo_path), ps, project's own | at most 60 | 46.1 | 56.2 | 58.9 | 42.4 | 55.4 | extracted quad |
 | Noise figure estimate (model), dB, project's own | at most 13 | 13.9 | 13.3 | 15.2 | 14.3 | 13.3 | model, open |
-| Quad alone, IIP3 (sr_quad.toml, quad), dBm | at least +20 | +23.54 | | +20.09 | +25.33 | | extracted quad (Magic's netlist) |
+| Quad alone, IIP3 (sr_quad.toml, quad), dBm | at least +20 | +24.01 | | +20.69 | +25.33 | | extracted quad (Magic's netlist) |
 
 Every row of the specification is met. The noise figure row misses at every corner and stays open
 in signoff/pending with its best figure. The skew and isolation rows run eight fixed-seed mismatch

@@ -484,3 +484,12 @@ terminals. The IM3 products then stand 29.8 to 47.1 dB above the floor over the 
 24.6 dB at ss_cold under the fault, and the model's IIP3 moves by 0.1 dB or less (`signoff sim
 signoff/spruce_ring.toml model` at the five corners, and on a copy with the patch at tt, ss_cold and
 sf_cold). The bench's 20 dB floor check is unchanged.
+
+## Quad-alone bench loaded by the old buffer input
+
+The quad's own bench (benches/quad.sp, signoff/sr_quad.toml) loads the quad with a copy of the IF
+buffer's input network, and after the buffer was cut to 15 mA that copy still held the 150 ohm
+terminations, the 250 ohm and 1.5 pF low-pass, 2 kohm gate bias and a 0.3 pF pair. The quad row then
+read +20.09 dBm at ss_hot. Fix: the copy takes the 300 ohm terminations, the 58 ohm and 4 pF low-pass,
+10 kohm gate bias and a 0.58 pF pair from the pair's .op at tt. `signoff sim signoff/sr_quad.toml
+quad --corner tt,ss_hot,ff_hot` then gave +24.01, +20.69 and +25.33 dBm.
