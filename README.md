@@ -29,8 +29,10 @@ doc/datasheet.md describes the IP for its user, with every row at every corner, 
 model, the GSM intermodulation margin, the noise figure estimate and its sources, return loss, P1dB
 and the plots.
 
-The figures below come from `.ci/run` on a clean clone of commit db0fb09 (9 min 1 s on 8 cores,
-31.5 CPU-minutes), which ran `signoff run` on signoff/spruce_ring.toml and signoff/sr_quad.toml.
+The figures below come from `.ci/run` on a clean clone of commit fff6460 (9 min 32 s on 8 cores,
+33.5 CPU-minutes), which ran `signoff run` on signoff/spruce_ring.toml and signoff/sr_quad.toml.
+Its spec/values.csv of spruce_ring equals that of the same run at commit db0fb09, whose circuit is
+the same; between the two, the quad-alone bench took the new buffer's input network as its load.
 Every row of the whole circuit simulates the quad from its layout: Magic's capacitance-only
 extraction with each device's fingers joined (build/extracted/sr_quad_merged.spice), with the other
 four blocks as schematics. signoff labels such figures "on the schematic" because four of the five

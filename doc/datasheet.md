@@ -68,8 +68,10 @@ corners (the lo_overshoot row).
 
 ## Performance
 
-The figures come from `.ci/run` on a clean clone of commit db0fb09 (9 min 1 s on 8 cores,
-31.5 CPU-minutes), which ran `signoff run` on signoff/spruce_ring.toml and signoff/sr_quad.toml.
+The figures come from `.ci/run` on a clean clone of commit fff6460 (9 min 32 s on 8 cores,
+33.5 CPU-minutes), which ran `signoff run` on signoff/spruce_ring.toml and signoff/sr_quad.toml.
+Its spec/values.csv of spruce_ring equals that of the same run at commit db0fb09, whose circuit is
+the same; between the two, the quad-alone bench took the new buffer's input network as its load.
 Every whole-circuit figure simulates sr_quad from its layout (Magic's capacitance-only extraction,
 fingers joined) with the other four blocks as schematics. signoff labels these figures "on the
 schematic", because four of the five blocks are not drawn, and this sheet calls them "extracted
@@ -137,7 +139,7 @@ The same run printed these figures, which no row holds:
 | quad_half_wrong_if | one half of a switch wired to the other IF net in layout/sr_quad.tcl | lvs of signoff/sr_quad.toml |
 | start_leg_open | the start-up injection device's drain left open | not caught: the core starts without its leg at every corner and ramp (a listed miss in signoff/pending) |
 
-In the CI run of commit db0fb09 the tail fault gave GSM margins of -15.0 to -10.7 dB on the model
+In the CI run of commit fff6460 the tail fault gave GSM margins of -15.0 to -10.7 dB on the model
 and IIP3 of -1.4 to +1.1 dBm on the transistors over the five corners, and the model's own IIP3
 followed the faulted circuit (-1.8 to +0.6 dBm). The joined inputs gave -257 to -245 dB of gain, and
 the held start-up leg 41 to 63% of the core current with ratios of 0.77 to 0.99.
