@@ -10,6 +10,9 @@ C {opin.sym} -300 -220 0 0 {name=p3 lab=nbias}
 C {opin.sym} -300 -190 0 0 {name=p4 lab=vcg}
 C {opin.sym} -300 -160 0 0 {name=p5 lab=vcs}
 C {opin.sym} -300 -130 0 0 {name=p6 lab=vcm_if}
+C {ipin.sym} -300 -100 0 0 {name=p7 lab=en}
+C {opin.sym} -300 -70 0 0 {name=p8 lab=enable}
+C {opin.sym} -300 -40 0 0 {name=p9 lab=disable}
 T {BETA MULTIPLIER} 0 -160 0 0 0.3 0.3 {}
 T {START-UP} 0 240 0 0 0.3 0.3 {}
 T {OUTPUT MIRRORS} 0 440 0 0 0.3 0.3 {}
@@ -263,3 +266,42 @@ T {diode, 96 u at tt} 345 1485 0 0 0.2 0.2 {}
 C {capa.sym} 600 1500 0 0 {name=cw_pv value=10f}
 C {lab_pin.sym} 600 1470 0 1 {name=l_cw_pv_p lab=pv}
 C {lab_pin.sym} 600 1530 0 1 {name=l_cw_pv_m lab=vss}
+T {ENABLE INPUT} 0 1640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MEP1 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l_MEP1_D lab=disable}
+C {lab_pin.sym} -20 1800 0 0 {name=l_MEP1_G lab=en}
+C {lab_pin.sym} 20 1770 0 1 {name=l_MEP1_S lab=vdda}
+C {lab_pin.sym} 20 1800 0 1 {name=l_MEP1_B lab=vdda}
+T {input inverter, en at vdda levels} 45 1785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MEN1 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l_MEN1_D lab=disable}
+C {lab_pin.sym} -20 2000 0 0 {name=l_MEN1_G lab=en}
+C {lab_pin.sym} 20 2030 0 1 {name=l_MEN1_S lab=vss}
+C {lab_pin.sym} 20 2000 0 1 {name=l_MEN1_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=MEP2 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1830 0 1 {name=l_MEP2_D lab=enable}
+C {lab_pin.sym} 280 1800 0 0 {name=l_MEP2_G lab=disable}
+C {lab_pin.sym} 320 1770 0 1 {name=l_MEP2_S lab=vdda}
+C {lab_pin.sym} 320 1800 0 1 {name=l_MEP2_B lab=vdda}
+T {drives every block's enable} 345 1785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=MEN2 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1970 0 1 {name=l_MEN2_D lab=enable}
+C {lab_pin.sym} 280 2000 0 0 {name=l_MEN2_G lab=disable}
+C {lab_pin.sym} 320 2030 0 1 {name=l_MEN2_S lab=vss}
+C {lab_pin.sym} 320 2000 0 1 {name=l_MEN2_B lab=vss}

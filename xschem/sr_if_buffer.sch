@@ -12,6 +12,8 @@ C {ipin.sym} -2400 -480 0 0 {name=p5 lab=if_qp}
 C {ipin.sym} -2400 -450 0 0 {name=p6 lab=if_qn}
 C {opin.sym} -2400 -420 0 0 {name=p7 lab=if_p}
 C {opin.sym} -2400 -390 0 0 {name=p8 lab=if_n}
+C {ipin.sym} -2400 -360 0 0 {name=p9 lab=enable}
+C {ipin.sym} -2400 -330 0 0 {name=p10 lab=disable}
 C {sky130_fd_pr/res_high_po.sym} -2000 -300 0 0 {name=Rterm_p W=8 L=6.125 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -2000 -330 0 1 {name=l1 lab=if_qp}
 C {lab_pin.sym} -2000 -270 0 1 {name=l2 lab=vss}

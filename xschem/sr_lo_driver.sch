@@ -11,6 +11,8 @@ C {ipin.sym} -600 -710 0 0 {name=p4 lab=lo_bp}
 C {ipin.sym} -600 -680 0 0 {name=p5 lab=lo_bn}
 C {opin.sym} -600 -650 0 0 {name=p6 lab=lo_dp}
 C {opin.sym} -600 -620 0 0 {name=p7 lab=lo_dn}
+C {ipin.sym} -600 -590 0 0 {name=p8 lab=enable}
+C {ipin.sym} -600 -560 0 0 {name=p9 lab=disable}
 T {BIAS} -600 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -500 0 0 {name=MB1 L=1 W=5 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

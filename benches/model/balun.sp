@@ -6,8 +6,10 @@ lsup_a sup_a sup_a1 1n
 rsup_a sup_a1 vdda 0.5
 lgnd vss 0 0.2n
 
-* BIAS AND BALUN
-xbias vdda vss nbias vcg vcs vcm_if sr_bias
+* BIAS AND BALUN, ENABLED
+ven en_src 0 {vdd}
+ren en_src en 100
+xbias vdda vss en nbias vcg vcs vcm_if enable disable sr_bias
 xbalun vdda vss nbias vcg vcs lo_in lo_bp lo_bn sr_lo_balun
 
 * LO SOURCE, NO SIGNAL

@@ -6,9 +6,11 @@ lsup_a sup_a sup_a1 1n
 rsup_a sup_a1 vdda 0.5
 lgnd vss 0 0.2n
 
-* BIAS AND BUFFER
-xbias vdda vss nbias vcg vcs vcm_if sr_bias
-xifbuf vdda vss nbias vcm_if if_qp if_qn if_p if_n sr_if_buffer
+* BIAS AND BUFFER, ENABLED
+ven en_src 0 {vdd}
+ren en_src en 100
+xbias vdda vss en nbias vcg vcs vcm_if enable disable sr_bias
+xifbuf vdda vss enable disable nbias vcm_if if_qp if_qn if_p if_n sr_if_buffer
 rif if_p if_n 200
 
 * ONE AMPERE INTO if_qp AND OUT OF if_qn
