@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout extract picture test signoff results pytest buffer crossings skew30 clean \
-	return_loss p1db linearity lo_gates plots
+	return_loss p1db linearity lo_gates plots en_cycle power_down_split wake_leg_open
 
 all: netlists signoff results
 
@@ -95,6 +95,27 @@ linearity: netlists extract
 # --samples 0 leaves out the mismatch rows, and the supply row still runs lo_path without mismatch
 lo_gates: netlists extract
 	$(SIM) lo_path --corner tt,ss_cold --samples 0 --out $(RECEIVER_OUT)/lo_path
+
+# POWER-DOWN, OUTSIDE CI
+MODES_OUT := build/modes
+MODES_SIM = signoff sim signoff/spruce_ring.toml -j 5
+
+# en low, high, low, high: the second wake-up against the first
+en_cycle: netlists extract
+	$(MODES_SIM) en_cycle --corner $(RECEIVER_CORNERS) --out $(MODES_OUT)/en_cycle
+
+# the power-down current where en crosses between supplies 0.36 V apart
+power_down_split: netlists extract
+	$(CROSS_SIM) power_down --corner split_a_high,split_lo_high --out $(MODES_OUT)/power_down_split
+
+# the wake-up with the start-up leg open, in a patched copy; a bias that never wakes misses the row, so
+# signoff's verdict is ignored and the figures are read from the run folder
+LEG_OPEN := build/leg_open
+wake_leg_open:
+	rm -rf $(LEG_OPEN) && mkdir -p $(LEG_OPEN)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(LEG_OPEN)
+	cd $(LEG_OPEN) && patch -p1 -s < tests/faults/start_leg_open.patch && $(MAKE) -s netlists layout extract
+	-cd $(LEG_OPEN) && $(MODES_SIM) wake_up --corner $(RECEIVER_CORNERS) --out ../modes/wake_leg_open
 
 # from the runs above and a whole signoff run (or signoff sim of function at every corner)
 plots:
