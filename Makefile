@@ -32,8 +32,16 @@ extract: netlists layout
 picture: extract
 	$(PYTHON_EXE) layout/picture.py build/extracted/sr_quad.gds doc/sr_quad.png
 
+# the configurations run side by side, since their build folders differ, and each log is printed when all
+# have ended
 signoff: netlists layout extract
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # the specification table of the last run, as signoff wrote it
 results:

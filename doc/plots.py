@@ -177,7 +177,30 @@ def compression(args):
     save(figure, "p1db.png", args.out)
 
 
-PLOTS = {"gain_band": gain_band, "linearity": linearity, "lo_gates": lo_gates, "p1db": compression}
+# WAKE-UP FROM POWER-DOWN
+def wake_up(args):
+    corners = ["tt", "ss_cold", "ff_hot"]
+    figure, (signal, current) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for corner in corners:
+        path = Path(args.wake_up) / corner / "wake_up.data"
+        if not path.is_file():
+            raise Missing(f"{path}: no wake_up record at {corner}; run signoff run signoff/spruce_ring.toml")
+        table = waves.read_table(path, ["time", "vif", "idd"])
+        shown = 1e9 * table["time"]
+        signal.plot(shown, 1e3 * table["vif"], linewidth=0.3, label=corner)
+        current.plot(shown, 1e3 * table["idd"], linewidth=0.8, label=corner)
+    signal.set_ylabel("IF (mV)")
+    current.set_ylabel("supply (mA)")
+    current.set_xlabel("time (ns); en rises at 20 ns")
+    for axes in (signal, current):
+        axes.axvspan(520, 570, color="grey", alpha=0.2)
+        axes.grid(True, alpha=0.3)
+    current.legend(fontsize=8, loc="lower right")
+    signal.set_title("Wake-up from power-down, 902.5 MHz at -20 dBm, judged window shaded", fontsize=10)
+    save(figure, "wake_up.png", args.out)
+
+
+PLOTS = {"gain_band": gain_band, "linearity": linearity, "lo_gates": lo_gates, "p1db": compression, "wake_up": wake_up}
 
 
 def main(argv=None):
@@ -188,6 +211,7 @@ def main(argv=None):
     parser.add_argument("--model", default=ROOT / "build/signoff/spruce_ring/spec/model")
     parser.add_argument("--lo-path", default=ROOT / "build/receiver/lo_path/spec/lo_path")
     parser.add_argument("--p1db", default=ROOT / "build/receiver/p1db/spec/function")
+    parser.add_argument("--wake-up", default=ROOT / "build/signoff/spruce_ring/spec/wake_up")
     parser.add_argument("--out", default=ROOT / "doc")
     args = parser.parse_args(argv)
 
