@@ -42,6 +42,8 @@ FIGURES = {
     "function": [("gain_db", "min")],
     "startup": [("ratio", "range"), ("leg_pct", "max")],
     "buffer_two_tone": [("iip3_dbm", "min"), ("gain_db", "min"), ("pair_headroom_v", "min")],
+    "power_down": [("idd_off_ua", "max"), ("idd_off_a_ua", "max"), ("idd_off_lo_ua", "max")],
+    "wake_up": [("wake_error_db", "max"), ("gain_woken_db", "min"), ("idd_woken_ma", "max")],
 }
 
 # how close to a limit a crossing may come before it is kept as a corner or listed
