@@ -94,7 +94,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l_MINJ_D lab=pg}
 C {lab_pin.sym} 580 400 0 0 {name=l_MINJ_G lab=sn}
-C {lab_pin.sym} 620 430 0 1 {name=l_MINJ_S lab=vss}
+C {lab_pin.sym} 620 430 0 1 {name=l_MINJ_S lab=injs}
 C {lab_pin.sym} 620 400 0 1 {name=l_MINJ_B lab=vss}
 T {injection into the PMOS diode} 645 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M5 L=0.5 W=5 nf=1 mult=1
@@ -221,11 +221,11 @@ C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RREP5 W=5 L=0.505 model=res
 C {lab_pin.sym} 1800 1170 0 1 {name=l_RREP5_P lab=rep5}
 C {lab_pin.sym} 1800 1230 0 1 {name=l_RREP5_M lab=rep6}
 C {lab_pin.sym} 1780 1200 0 0 {name=l_RREP5_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RTAIL W=1 L=3.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RTAIL W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1170 0 1 {name=l_RTAIL_P lab=rep10}
-C {lab_pin.sym} 2100 1230 0 1 {name=l_RTAIL_M lab=vss}
+C {lab_pin.sym} 2100 1230 0 1 {name=l_RTAIL_M lab=rtb}
 C {lab_pin.sym} 2080 1200 0 0 {name=l_RTAIL_B lab=vss}
-T {1.55 k: tail Vds 0.32 V at tt} 2145 1185 0 0 0.2 0.2 {}
+T {1.51 k with MDRT: tail Vds 0.32 V at tt} 2145 1185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 1400 0 0 {name=RREP6 W=5 L=0.505 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1370 0 1 {name=l_RREP6_P lab=rep6}
 C {lab_pin.sym} 2100 1430 0 1 {name=l_RREP6_M lab=rep7}
@@ -305,3 +305,94 @@ C {lab_pin.sym} 320 1970 0 1 {name=l_MEN2_D lab=enable}
 C {lab_pin.sym} 280 2000 0 0 {name=l_MEN2_G lab=disable}
 C {lab_pin.sym} 320 2030 0 1 {name=l_MEN2_S lab=vss}
 C {lab_pin.sym} 320 2000 0 1 {name=l_MEN2_B lab=vss}
+T {POWER-DOWN} 0 2140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=MDPG L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2330 0 1 {name=l_MDPG_D lab=pg}
+C {lab_pin.sym} -20 2300 0 0 {name=l_MDPG_G lab=enable}
+C {lab_pin.sym} 20 2270 0 1 {name=l_MDPG_S lab=vdda}
+C {lab_pin.sym} 20 2300 0 1 {name=l_MDPG_B lab=vdda}
+T {pg to vdda: core off, holds only leakage} 45 2285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2300 0 0 {name=MDNG L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2270 0 1 {name=l_MDNG_D lab=ng}
+C {lab_pin.sym} 280 2300 0 0 {name=l_MDNG_G lab=disable}
+C {lab_pin.sym} 320 2330 0 1 {name=l_MDNG_S lab=vss}
+C {lab_pin.sym} 320 2300 0 1 {name=l_MDNG_B lab=vss}
+T {ng to vss} 345 2285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2300 0 0 {name=MDNB L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 1 {name=l_MDNB_D lab=nbias}
+C {lab_pin.sym} 580 2300 0 0 {name=l_MDNB_G lab=disable}
+C {lab_pin.sym} 620 2330 0 1 {name=l_MDNB_S lab=vss}
+C {lab_pin.sym} 620 2300 0 1 {name=l_MDNB_B lab=vss}
+T {nbias to vss: limiter tail and converters off} 645 2285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MDINJ L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 1 {name=l_MDINJ_D lab=injs}
+C {lab_pin.sym} -20 2500 0 0 {name=l_MDINJ_G lab=enable}
+C {lab_pin.sym} 20 2530 0 1 {name=l_MDINJ_S lab=vss}
+C {lab_pin.sym} 20 2500 0 1 {name=l_MDINJ_B lab=vss}
+T {opens the injection leg, so the sense node stays high and restarts the core at once} 45 2485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=MDPV L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2730 0 1 {name=l_MDPV_D lab=pv}
+C {lab_pin.sym} -20 2700 0 0 {name=l_MDPV_G lab=enable}
+C {lab_pin.sym} 20 2670 0 1 {name=l_MDPV_S lab=vdda}
+C {lab_pin.sym} 20 2700 0 1 {name=l_MDPV_B lab=vdda}
+T {pv to vdda: replica sources off} 45 2685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2700 0 0 {name=MDCG L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2670 0 1 {name=l_MDCG_D lab=vcg}
+C {lab_pin.sym} 280 2700 0 0 {name=l_MDCG_G lab=disable}
+C {lab_pin.sym} 320 2730 0 1 {name=l_MDCG_S lab=vss}
+C {lab_pin.sym} 320 2700 0 1 {name=l_MDCG_B lab=vss}
+T {balun CG gate off} 345 2685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2700 0 0 {name=MDCS L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2670 0 1 {name=l_MDCS_D lab=vcs}
+C {lab_pin.sym} 580 2700 0 0 {name=l_MDCS_G lab=disable}
+C {lab_pin.sym} 620 2730 0 1 {name=l_MDCS_S lab=vss}
+C {lab_pin.sym} 620 2700 0 1 {name=l_MDCS_B lab=vss}
+T {balun CS gate off} 645 2685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2700 0 0 {name=MDIF L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2730 0 1 {name=l_MDIF_D lab=vcm_if}
+C {lab_pin.sym} 880 2700 0 0 {name=l_MDIF_G lab=enable}
+C {lab_pin.sym} 920 2670 0 1 {name=l_MDIF_S lab=vdda}
+C {lab_pin.sym} 920 2700 0 1 {name=l_MDIF_B lab=vdda}
+T {vcm_if and the IF gates rest high, so the pair wakes with its tail in saturation} 945 2685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MDRT L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 1 {name=l_MDRT_D lab=rtb}
+C {lab_pin.sym} 1180 2700 0 0 {name=l_MDRT_G lab=enable}
+C {lab_pin.sym} 1220 2730 0 1 {name=l_MDRT_S lab=vss}
+C {lab_pin.sym} 1220 2700 0 1 {name=l_MDRT_B lab=vss}
+T {opens the vcm_if replica; its 40 ohm taken off RTAIL} 1245 2685 0 0 0.2 0.2 {}

@@ -216,3 +216,34 @@ C {lab_pin.sym} 180 1100 0 0 {name=l_Mnd_G lab=ntail}
 C {lab_pin.sym} 220 1130 0 1 {name=l_Mnd_S lab=vss}
 C {lab_pin.sym} 220 1100 0 1 {name=l_Mnd_B lab=vss}
 T {4 tail units: 162:1} 245 1085 0 0 0.2 0.2 {}
+T {POWER-DOWN} -700 1240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 1400 0 0 {name=MDPT L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 1430 0 1 {name=l_MDPT_D lab=pt}
+C {lab_pin.sym} -720 1400 0 0 {name=l_MDPT_G lab=enable}
+C {lab_pin.sym} -680 1370 0 1 {name=l_MDPT_S lab=vdda}
+C {lab_pin.sym} -680 1400 0 1 {name=l_MDPT_B lab=vdda}
+T {pt to vdda: converter mirror off} -655 1385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1400 0 0 {name=MDNT L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 1370 0 1 {name=l_MDNT_D lab=ntail}
+C {lab_pin.sym} -420 1400 0 0 {name=l_MDNT_G lab=disable}
+C {lab_pin.sym} -380 1430 0 1 {name=l_MDNT_S lab=vss}
+C {lab_pin.sym} -380 1400 0 1 {name=l_MDNT_B lab=vss}
+T {ntail to vss: tail and bleed reference off} -355 1385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1400 0 0 {name=MDPB L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 1430 0 1 {name=l_MDPB_D lab=pbias}
+C {lab_pin.sym} -120 1400 0 0 {name=l_MDPB_G lab=enable}
+C {lab_pin.sym} -80 1370 0 1 {name=l_MDPB_S lab=vdda}
+C {lab_pin.sym} -80 1400 0 1 {name=l_MDPB_B lab=vdda}
+T {pbias to vdda: bleeds off} -55 1385 0 0 0.2 0.2 {}
