@@ -70,6 +70,19 @@ crossings: netlists extract
 skew30: netlists extract
 	$(CROSS_SIM) lo_path --corner $(SKEW_CORNER) --samples 30 --out $(CROSSINGS_OUT)/skew30
 
+# DCS1800 BAND EDGES, OUTSIDE CI
+DCS_LO_EDGES := 1540e6,1577.5e6,1615e6
+
+.PHONY: function_dcs_edges return_loss_dcs
+
+# the fixture stays centred at 1747.5 MHz while the tone moves to the band's edges
+function_dcs_edges: netlists extract
+	$(SIM) function_dcs --at f_rf=1710e6,1785e6 --corner $(RECEIVER_CORNERS) --out $(RECEIVER_OUT)/function_dcs
+
+return_loss_dcs: netlists extract
+	$(SIM) return_loss_dcs --corner $(RECEIVER_CORNERS) --at f_lo=$(DCS_LO_EDGES) --out $(RECEIVER_OUT)/return_loss_dcs
+	$(PYTHON) -m spruce.return_loss --table $(RECEIVER_OUT)/return_loss_dcs/spec/return_loss_dcs
+
 # RECEIVER FIGURES, OUTSIDE CI
 RECEIVER_OUT := build/receiver
 RECEIVER_CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold

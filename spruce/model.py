@@ -1,6 +1,7 @@
 """Behavioural model of spruce-ring: fixture, commutating quad, IF low-pass and buffer polynomial."""
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import special
@@ -23,6 +24,38 @@ GMSK_BT = 0.3
 GMSK_BIT_SEED = 900
 CHANNEL_HALF_WIDTH_HZ = 100e3
 GSM_CHANNELS = {"low": 890.2e6, "middle": 902.4e6, "high": 914.8e6}
+
+
+@dataclass(frozen=True)
+class IntermodulationTest:
+    """Levels at the antenna and the wanted channels of one band's intermodulation test."""
+    name: str
+    wanted_dbm: float
+    interferer_dbm: float
+    product_limit_dbm: float
+    channels: dict
+
+
+GSM900 = IntermodulationTest("gsm", WANTED_DBM, INTERFERER_DBM, PRODUCT_LIMIT_DBM, GSM_CHANNELS)
+
+# DCS1800 TEST
+# 3GPP TS 45.005 (Radio transmission and reception): the wanted signal 3 dB above the DCS 1 800 normal BTS's
+# reference sensitivity of -104 dBm (Section 6.2), a CW and a GMSK interferer 800 and 1600 kHz above it
+# (Section 5.3) and the uplink channels 512, 698 and 885 of 1710.2 + 0.2 (n - 512) MHz (Section 2). The
+# interferers are taken at the GSM 900 BTS's -43 dBm, which has still to be checked against the DCS 1 800
+# BTS entry of Section 5.3. The product is held 12 dB under the wanted signal, as in the GSM 900 test.
+DCS1800 = IntermodulationTest(
+    "dcs", wanted_dbm=-104.0 + 3.0, interferer_dbm=-43.0, product_limit_dbm=-104.0 + 3.0 - 12.0,
+    channels={"low": 1710.2e6, "middle": 1747.4e6, "high": 1784.8e6})
+
+TESTS = {"gsm900": GSM900, "dcs1800": DCS1800}
+
+
+def intermodulation_test(band):
+    """The intermodulation test of a band by its name."""
+    if band not in TESTS:
+        raise ValueError(f"no intermodulation test for the band {band!r} (has {', '.join(TESTS)})")
+    return TESTS[band]
 
 # 65 bits span exactly 192 cycles of 800 kHz, so both interferers sit on the record's bins
 GSM_RECORD_BITS = 65 * 16
@@ -158,7 +191,7 @@ def cubic_iip3_peak(a1, a3):
 class Chain:
     """Source EMF at 50 ohm, fixture, quad, IF low-pass, buffer, 200 ohm load; all as envelopes at the carrier."""
 
-    def __init__(self, fixture, lo, quad, lowpass, buffer, noise=None, load_ohms=200.0, temp_c=27.0):
+    def __init__(self, fixture, lo, quad, lowpass, buffer, noise=None, load_ohms=200.0, temp_c=27.0, test=GSM900):
         self.fixture = fixture
         self.lo = lo
         self.quad = quad
@@ -167,6 +200,7 @@ class Chain:
         self.noise = noise
         self.load_ohms = load_ohms
         self.temp_c = temp_c
+        self.test = test
 
     # signal flow
     def lo_factor(self, harmonic=1):
@@ -227,14 +261,14 @@ class Chain:
         at_terminals = source_dbm - self.fixture["loss_db"]
         return min(at_terminals + (fundamental - product) / 2 for fundamental, product in levels["sides"])
 
-    # GSM intermodulation test
+    # GSM intermodulation test, in the band of self.test
     def gsm_product(self, channel="middle", second_cw=False):
         """IM product in the wanted channel, referred to the antenna, in dBm; the wanted signal is left out so the
         product stands alone."""
         rate = GMSK_BIT_RATE
         samples = GSM_RECORD_BITS * GSM_SAMPLES_A_BIT
         times = np.arange(samples) / (rate * GSM_SAMPLES_A_BIT)
-        at_mixer = INTERFERER_DBM + LNA_GAIN_DB
+        at_mixer = self.test.interferer_dbm + LNA_GAIN_DB
         emf = emf_for_dbm(at_mixer) * self.fixture["channel_gain"][channel]
         modulated = np.ones(samples) if second_cw else gmsk_envelope(GSM_RECORD_BITS, GSM_SAMPLES_A_BIT)
         source = emf * (np.exp(2j * math.pi * CW_OFFSET_HZ * times)
@@ -248,11 +282,11 @@ class Chain:
         return at_output - self.gain_db() - 20 * math.log10(abs(self.fixture["channel_gain"][channel])) - LNA_GAIN_DB
 
     def gsm_test(self):
-        """Product and margin to -113 dBm at the low, middle and high channels; the worst margin."""
-        products = {name: self.gsm_product(name) for name in GSM_CHANNELS}
+        """Product and margin to the test's limit at the low, middle and high channels; the worst margin."""
+        products = {name: self.gsm_product(name) for name in self.test.channels}
         worst = max(products, key=products.get)
         return {
-            "margin_db": PRODUCT_LIMIT_DBM - products[worst],
+            "margin_db": self.test.product_limit_dbm - products[worst],
             "product_dbm": products[worst],
             "worst_channel": worst,
             "products": products,
@@ -308,8 +342,8 @@ class Chain:
         return {
             "gain_db": self.gain_db(),
             "iip3_dbm": self.iip3_dbm(),
-            "gsm_margin_db": gsm["margin_db"],
-            "gsm_product_dbm": gsm["product_dbm"],
+            f"{self.test.name}_margin_db": gsm["margin_db"],
+            f"{self.test.name}_product_dbm": gsm["product_dbm"],
             "nf_db": self.noise_figure_db(),
             **{f"noise_share_{name}_pct": share for name, share in self.noise_shares().items()},
             "fixture_loss_db": self.fixture["loss_db"],
@@ -360,7 +394,8 @@ def gmsk_envelope(bits, samples_a_bit, bt=GMSK_BT, seed=GMSK_BIT_SEED):
 # FROM THE BLOCK RUNS
 
 def from_parameters(params):
-    """The chain from the block runs' parameters (see spruce.model_bench)."""
+    """The chain from the block runs' parameters (see spruce.model_bench); a run without a band is GSM900."""
+    test = intermodulation_test(params.get("band", "gsm900"))
     f_lo = float(params["f_lo"])
     period = 1.0 / f_lo
     fixture_in = params["fixture"]
@@ -369,7 +404,7 @@ def from_parameters(params):
         "h_rf": h["rf"],
         "loss_db": float(fixture_in["loss_db"]),
         "z_in": as_complex(fixture_in["z_in"]),
-        "channel_gain": {name: h[f"channel_{name}"] / h["rf"] for name in GSM_CHANNELS},
+        "channel_gain": {name: h[f"channel_{name}"] / h["rf"] for name in test.channels},
     }
     lo_in = params["lo"]
     lo = {"duty_p": float(lo_in["duty_p"]), "duty_n": float(lo_in["duty_n"]),
@@ -400,24 +435,26 @@ def from_parameters(params):
         "balun_v": as_complex(params["balun"]["swing_v"]),
     }
     return Chain(fixture, lo, quad, lowpass, buffer, noise,
-                 load_ohms=float(buffer_in.get("load_ohm", 200.0)), temp_c=float(params["temp_c"]))
+                 load_ohms=float(buffer_in.get("load_ohm", 200.0)), temp_c=float(params["temp_c"]), test=test)
 
 
-# IDEAL STAGE FOR THE GSM ROW
+# IDEAL STAGE FOR THE INTERMODULATION ROWS
 
-def ideal_chain(iip3_dbm_at_terminals, fixture_loss_db, input_ohms=200.0):
+def ideal_chain(iip3_dbm_at_terminals, fixture_loss_db, input_ohms=200.0, band="gsm900"):
     """A lossy fixture into a purely cubic stage whose IIP3 at the IP's terminals is the given figure."""
+    test = intermodulation_test(band)
     # |h|^2 = 10^(-L/10) * 8 * 50 / (2 * R_in) makes the power delivered L dB below the available power
     h = math.sqrt(10 ** (-fixture_loss_db / 10) * 8 * SOURCE_OHMS / (2 * input_ohms))
     peak = math.sqrt(2 * input_ohms * 1e-3 * 10 ** (iip3_dbm_at_terminals / 10))
     fixture = {"h_rf": complex(h), "loss_db": fixture_loss_db, "z_in": complex(input_ohms),
-               "channel_gain": {name: 1.0 for name in GSM_CHANNELS}}
+               "channel_gain": {name: 1.0 for name in test.channels}}
     lo = {"duty_p": 0.5, "duty_n": 0.5, "delay_n": 0.0, "period": 1 / 732.5e6}
     quad = {"g1": 1.0, "g3": 0.0, "g_sum": 0.0, "fitted_lo": dict(lo)}
     buffer = {"a1": 1.0, "a3": -4 / 3 / peak ** 2, "a5": 0.0}
-    return Chain(fixture, lo, quad, {"if": 1.0, "sum": 0.0}, buffer, load_ohms=input_ohms)
+    return Chain(fixture, lo, quad, {"if": 1.0, "sum": 0.0}, buffer, load_ohms=input_ohms, test=test)
 
 
-def gsm_margin_limit(fixture_loss_db, iip3_dbm_at_terminals=10.0):
-    """The GSM margin that an ideal cubic stage with the specification's IIP3 at the IP's terminals gives."""
-    return ideal_chain(iip3_dbm_at_terminals, fixture_loss_db).gsm_test()["margin_db"]
+def gsm_margin_limit(fixture_loss_db, iip3_dbm_at_terminals=10.0, band="gsm900"):
+    """The band's intermodulation margin that an ideal cubic stage with the specification's IIP3 at the IP's
+    terminals gives."""
+    return ideal_chain(iip3_dbm_at_terminals, fixture_loss_db, band=band).gsm_test()["margin_db"]

@@ -1,11 +1,13 @@
 """Command bench of the behavioural model: block runs, their fits, the transistor chain and the model's figures."""
 
+import argparse
 import json
 import math
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 # The bench keeps to one thread, and OpenBLAS's own threads slow the tone fits on a shared machine.
@@ -24,16 +26,68 @@ BOLTZMANN = 1.380649e-23
 F_LO = 732.5e6
 F_IF = 170e6
 F_RF = F_LO + F_IF
-F_SUM = F_RF + F_LO
 F_RF1, F_RF2 = F_RF - 10e6, F_RF + 10e6
 F_IF1, F_IF2 = F_IF - 10e6, F_IF + 10e6
-FIXTURE_BANDS = {"rf": F_RF, "image": F_LO - F_IF, "lo3_low": 3 * F_LO - F_IF, "lo3_high": 3 * F_LO + F_IF}
 GSM_CHANNELS = {"channel_low": 890.2e6, "channel_middle": 902.4e6, "channel_high": 914.8e6}
 # The switches' square-wave drive puts the RF tones around every odd LO harmonic, and around the even
 # ones as far as the duty cycles part from 50%.
 FITTED_LO_HARMONICS = tuple(range(4, 16))
 CHECK_LO_HARMONICS = tuple(range(16, 23))
 CHAIN_DBM = -20.0
+FIXTURE_STEP_HZ = 5e6
+CHANNEL_STEP_HZ = 0.1e6
+
+
+@dataclass(frozen=True)
+class Band:
+    """LO, fixture and channels of one band; the RF tones sit 10 MHz either side of the LO plus the IF."""
+    name: str
+    f_lo: float
+    fixture_hz: float
+    channels: dict
+    fitted_lo_harmonics: tuple
+    check_lo_harmonics: tuple
+
+    @property
+    def f_rf(self):
+        return self.f_lo + F_IF
+
+    @property
+    def f_sum(self):
+        return self.f_rf + self.f_lo
+
+    @property
+    def rf_tones(self):
+        return self.f_rf - 10e6, self.f_rf + 10e6
+
+    @property
+    def fixture_bands(self):
+        return {"rf": self.f_rf, "image": self.f_lo - F_IF, "lo3_low": 3 * self.f_lo - F_IF,
+                "lo3_high": 3 * self.f_lo + F_IF}
+
+    def deck_params(self):
+        """Frequencies that the block decks take from the runner: the fixture's sweep on a 5 MHz grid from the
+        image to the upper third-harmonic band, and its channel sweep on a 0.1 MHz grid."""
+        low, high = self.fixture_bands["image"], self.fixture_bands["lo3_high"]
+        first, last = min(self.channels.values()), max(self.channels.values())
+        f_rf1, f_rf2 = self.rf_tones
+        return {
+            "f_lo": self.f_lo, "f_rf": self.f_rf, "f_rf1": f_rf1, "f_rf2": f_rf2, "fix_f0": self.fixture_hz,
+            "sweep_start": low, "sweep_stop": high, "sweep_points": round((high - low) / FIXTURE_STEP_HZ) + 1,
+            "channel_start": first, "channel_stop": last,
+            "channel_points": round((last - first) / CHANNEL_STEP_HZ) + 1,
+        }
+
+
+GSM900 = Band("gsm900", F_LO, 902.5e6, GSM_CHANNELS, FITTED_LO_HARMONICS, CHECK_LO_HARMONICS)
+
+# The LO at 1577.5 MHz puts its second and third harmonic's products above the 4 GHz at which the main mixing
+# list stops, so the fit starts at the second harmonic. It reaches about as far in frequency as GSM900's does.
+DCS1800 = Band("dcs1800", 1577.5e6, 1747.5e6,
+               {"channel_low": 1710.2e6, "channel_middle": 1747.4e6, "channel_high": 1784.8e6},
+               fitted_lo_harmonics=tuple(range(2, 8)), check_lo_harmonics=tuple(range(8, 11)))
+
+BANDS = {band.name: band for band in (GSM900, DCS1800)}
 START, STOP = 30e-9, 80e-9
 SETTLED_START, SETTLED_STOP = 80e-9, 130e-9
 
@@ -73,19 +127,21 @@ def log_errors(text):
 
 
 class Runner:
-    def __init__(self, folder, header, netlist, vdd_lo, ngspice="ngspice"):
+    def __init__(self, folder, header, netlist, vdd_lo, band=GSM900, ngspice="ngspice"):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
-        self.vdd_lo, self.ngspice = vdd_lo, ngspice
+        self.vdd_lo, self.band, self.ngspice = vdd_lo, band, ngspice
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationFailed(f"{path}: no such file")
         (self.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
     def deck(self, name, params=None):
+        # the decks define none of the band's parameters, since ngspice keeps the last .param of a name
         lines = [f"* model bench: {name}",
                  f".include {self.header.resolve()}",
                  f".include {self.netlist.resolve()}",
                  f".param vdd_lo = {self.vdd_lo!r}"]
+        lines += [f".param {key} = {value!r}" for key, value in self.band.deck_params().items()]
         lines += [f".param {key} = {value!r}" for key, value in (params or {}).items()]
         lines += [f".include {(DECKS / name).with_suffix('.sp')}", ".end"]
         return "\n".join(lines) + "\n"
@@ -112,10 +168,10 @@ class Runner:
 
 
 # MEASUREMENTS
-def around_lo_harmonics(rf, harmonics, rf_order=1):
+def around_lo_harmonics(rf, harmonics, rf_order=1, f_lo=F_LO):
     """Mixing products of the RF tones up to rf_order about the listed LO harmonics."""
     products = tones.mixing_frequencies(rf, 0.0, rf_order=rf_order, lo_order=0, highest=math.inf)
-    return sorted({round(abs(k * F_LO + sign * f), 3) for k in harmonics for f in products for sign in (1, -1)} - {0.0})
+    return sorted({round(abs(k * f_lo + sign * f), 3) for k in harmonics for f in products for sign in (1, -1)} - {0.0})
 
 
 def phasors(time, signal, wanted, every):
@@ -163,26 +219,28 @@ def lo_timing(time, lo_p, lo_n, frequency):
     }
 
 
-def quad_and_lo(part):
-    """Quad, low-pass and LO parameters of the whole-circuit run with two RF tones from 200 ohm."""
+def quad_and_lo(part, band=GSM900):
+    """Quad, low-pass and LO parameters of the whole-circuit run with two RF tones through the fixture."""
     time = part["time"]
-    every = tones.mixing_frequencies((F_RF1, F_RF2), F_LO) + around_lo_harmonics((F_RF1, F_RF2), FITTED_LO_HARMONICS)
-    rf_wanted = [F_RF1, F_RF2]
+    f_lo = band.f_lo
+    rf_wanted = list(band.rf_tones)
+    every = tones.mixing_frequencies(rf_wanted, f_lo)
+    every += around_lo_harmonics(rf_wanted, band.fitted_lo_harmonics, f_lo=f_lo)
     if_wanted = [F_IF - 30e6, F_IF1, F_IF2, F_IF + 30e6]
-    sum_wanted = [F_RF1 + F_LO, F_RF2 + F_LO]
+    sum_wanted = [f + f_lo for f in rf_wanted]
 
     v_rf, _ = phasors(time, part["vrf"], rf_wanted, every)
     i_p, _ = phasors(time, part["irf_p"], rf_wanted, every)
     i_n, _ = phasors(time, part["irf_n"], rf_wanted, every)
     v_ifq, _ = phasors(time, part["vifq"], if_wanted + sum_wanted, every)
     v_gate, _ = phasors(time, part["vgate"], [F_IF1, F_IF2] + sum_wanted, every)
-    v_out, _ = phasors(time, part["vif"], [F_LO], every)
-    v_balun, _ = phasors(time, part["vlob"], [F_LO], every)
+    v_out, _ = phasors(time, part["vif"], [f_lo], every)
+    v_balun, _ = phasors(time, part["vlob"], [f_lo], every)
 
     # Products left out of the fit leak into every fitted sine over this window, so the IM3 products are
     # fitted again with more of them, and the change is taken as the fit's floor.
-    more = around_lo_harmonics((F_RF1, F_RF2), FITTED_LO_HARMONICS[1::2], rf_order=3)
-    more += around_lo_harmonics((F_RF1, F_RF2), CHECK_LO_HARMONICS)
+    more = around_lo_harmonics(rf_wanted, band.fitted_lo_harmonics[1::2], rf_order=3, f_lo=f_lo)
+    more += around_lo_harmonics(rf_wanted, band.check_lo_harmonics, f_lo=f_lo)
     again, _ = phasors(time, part["vifq"], if_wanted, every + more)
     floor = max(abs(again[f] - v_ifq[f]) for f in (F_IF - 30e6, F_IF + 30e6))
 
@@ -190,14 +248,14 @@ def quad_and_lo(part):
     z_in = np.mean([v_rf[f] / ((i_p[f] - i_n[f]) / 2) for f in rf_wanted])
     im3 = min(abs(v_ifq[F_IF - 30e6]), abs(v_ifq[F_IF + 30e6]))
     quad = {
-        "rf_tones": {-10e6: v_rf[F_RF1], 10e6: v_rf[F_RF2]},
+        "rf_tones": {-10e6: v_rf[rf_wanted[0]], 10e6: v_rf[rf_wanted[1]]},
         "if_tones": {f - F_IF: v_ifq[f] for f in if_wanted},
-        "sum_tones": {f - F_SUM: v_ifq[f] for f in sum_wanted},
+        "sum_tones": {f - band.f_sum: v_ifq[f] for f in sum_wanted},
         "lowpass_if": complex(np.mean([v_gate[f] / v_ifq[f] for f in (F_IF1, F_IF2)])),
         "lowpass_sum": complex(np.mean([v_gate[f] / v_ifq[f] for f in sum_wanted])),
     }
-    lo = lo_timing(time, part["lop"], part["lon"], F_LO) | {"leak_v": v_out[F_LO]}
-    return quad, lo, complex(z_in), v_balun[F_LO], 20 * math.log10(im3 / max(floor, 1e-12))
+    lo = lo_timing(time, part["lop"], part["lon"], f_lo) | {"leak_v": v_out[f_lo]}
+    return quad, lo, complex(z_in), v_balun[f_lo], 20 * math.log10(im3 / max(floor, 1e-12))
 
 
 def buffer_levels(part):
@@ -227,14 +285,14 @@ def series_load(z_in, frequency):
     return {"load_r": z_in.real, "load_l": 1e-18, "load_c": -1 / (omega * z_in.imag)}
 
 
-def fixture(sweep, band, noise, z_in):
+def fixture(sweep, channels, noise, z_in, band=GSM900):
     """Transfer, own noise, source impedance and loss of the fixture loaded by z_in."""
     h = {name: complex(sweep["h_re"][at_frequency(sweep, f)], sweep["h_im"][at_frequency(sweep, f)])
-         for name, f in FIXTURE_BANDS.items()}
-    h |= {name: complex(band["h_re"][at_frequency(band, f)], band["h_im"][at_frequency(band, f)])
-          for name, f in GSM_CHANNELS.items()}
-    noise_v2 = {name: float(noise["density"][at_frequency(noise, f)]) for name, f in FIXTURE_BANDS.items()}
-    row = at_frequency(sweep, F_RF)
+         for name, f in band.fixture_bands.items()}
+    h |= {name: complex(channels["h_re"][at_frequency(channels, f)], channels["h_im"][at_frequency(channels, f)])
+          for name, f in band.channels.items()}
+    noise_v2 = {name: float(noise["density"][at_frequency(noise, f)]) for name, f in band.fixture_bands.items()}
+    row = at_frequency(sweep, band.f_rf)
     z_source = complex(sweep["zs_re"][row], sweep["zs_im"][row])
     # one volt of EMF behind 50 ohm makes 1/400 W available
     delivered = 0.5 * abs(h["rf"]) ** 2 * (1 / z_in).real
@@ -321,9 +379,10 @@ def model_figures(params):
 # THE BENCH
 def parameters(runner, celsius):
     """Run every block deck in order and build the model's parameters; also returns the bench's own figures."""
+    band = runner.band
     runner.run("quad_lo")
     quad, lo, z_in, balun_swing, im3_margin = quad_and_lo(
-        runner.wave("quad_lo.data", ["vrf", "irf_p", "irf_n", "vifq", "vgate", "lop", "lon", "vif", "vlob"]))
+        runner.wave("quad_lo.data", ["vrf", "irf_p", "irf_n", "vifq", "vgate", "lop", "lon", "vif", "vlob"]), band)
     if im3_margin < IM3_ABOVE_FLOOR_DB:
         raise ValueError(f"the quad's IM3 lies only {im3_margin:.1f} dB above the fit's floor")
 
@@ -334,10 +393,10 @@ def parameters(runner, celsius):
     z_if = runner.table("buffer_input.data", ["zif_re", "zif_im"])
     quad["z_if"] = complex(z_if["zif_re"][0], z_if["zif_im"][0])
 
-    runner.run("fixture", series_load(z_in, F_RF))
+    runner.run("fixture", series_load(z_in, band.f_rf))
     fixture_found = fixture(runner.table("fixture_ac.data", ["frequency", "h_re", "h_im", "zs_re", "zs_im"], 16),
                             runner.table("fixture_band.data", ["frequency", "h_re", "h_im"], 16),
-                            runner.table("fixture_noise.data", ["frequency", "density"], 16), z_in)
+                            runner.table("fixture_noise.data", ["frequency", "density"], 16), z_in, band)
 
     runner.run("switches")
     switches = runner.table("switches.data", ["r_on_p", "r_on_n"])
@@ -362,10 +421,10 @@ def parameters(runner, celsius):
 
     runner.run("chain")
     part = runner.wave("chain.data", ["vif"])
-    chain_gain = function.gain_db(part["time"], part["vif"], F_RF, F_LO, CHAIN_DBM)
+    chain_gain = function.gain_db(part["time"], part["vif"], band.f_rf, band.f_lo, CHAIN_DBM)
 
     params = {
-        "f_rf": F_RF, "f_lo": F_LO, "f_if": F_IF, "temp_c": celsius,
+        "band": band.name, "f_rf": band.f_rf, "f_lo": band.f_lo, "f_if": F_IF, "temp_c": celsius,
         "fixture": fixture_found,
         "lo": lo,
         "quad": quad,
@@ -378,7 +437,7 @@ def parameters(runner, celsius):
         "r_on_ohm": quad["r_on_ohm"],
         "duty_p_pct": 100 * lo["duty_p"],
         "duty_n_pct": 100 * lo["duty_n"],
-        "lo_phase_deg": 360 * F_LO * lo["delay_n_s"],
+        "lo_phase_deg": 360 * band.f_lo * lo["delay_n_s"],
         "poly_noise_ratio": poly_ratio,
         "quad_im3_above_floor_db": im3_margin,
         "buffer_gate_low_v": float(np.mean([abs(v) for v in records[0][0].values()])),
@@ -403,10 +462,13 @@ def settings(environ):
 
 
 def main(argv=None, environ=None):
+    parser = argparse.ArgumentParser(prog="spruce.model_bench")
+    parser.add_argument("--band", choices=sorted(BANDS), default=GSM900.name)
+    args = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
     try:
         folder, header, netlist, vdd_lo, celsius = settings(environ)
-        runner = Runner(folder, header, netlist, vdd_lo)
+        runner = Runner(folder, header, netlist, vdd_lo, BANDS[args.band])
         params, records, own = parameters(runner, celsius)
         for name, value in own.items():
             waves.say(name, value)

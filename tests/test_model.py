@@ -225,3 +225,55 @@ def test_parameters_with_a_channel_missing_fail():
     del params["fixture"]["h"]["channel_high"]
     with pytest.raises(KeyError):
         model.from_parameters(params)
+
+
+# DCS1800 TEST
+
+def test_dcs_channels_sit_on_the_uplink_raster():
+    channels = model.DCS1800.channels
+    numbers = {name: 512 + (frequency - 1710.2e6) / 0.2e6 for name, frequency in channels.items()}
+    assert numbers["low"] == pytest.approx(512)
+    assert numbers["middle"] == pytest.approx(698)
+    assert numbers["high"] == pytest.approx(885)
+    assert model.DCS1800.wanted_dbm == -101.0
+    assert model.DCS1800.wanted_dbm - model.DCS1800.product_limit_dbm == pytest.approx(12.0)
+
+
+def test_dcs_margin_grows_two_db_a_db_less_of_fixture_loss():
+    base = model.gsm_margin_limit(1.0, band="dcs1800")
+    assert model.gsm_margin_limit(2.0, band="dcs1800") - base == pytest.approx(2.0, abs=0.05)
+    assert model.gsm_margin_limit(1.0, 12.0, band="dcs1800") - base == pytest.approx(4.0, abs=0.05)
+
+
+def test_dcs_product_of_two_cw_interferers():
+    loss = 1.2
+    chain = model.ideal_chain(10.0, loss, band="dcs1800")
+    at_terminals = model.DCS1800.interferer_dbm + model.LNA_GAIN_DB - loss
+    expected = 3 * at_terminals - 2 * 10.0 + loss - model.LNA_GAIN_DB
+    assert chain.gsm_product(second_cw=True) == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("hot", ["low", "high"])
+def test_the_worst_channel_is_the_one_with_the_most_fixture_gain(hot):
+    chain = model.ideal_chain(10.0, 1.0, band="dcs1800")
+    chain.fixture["channel_gain"][hot] = 1.2
+    found = chain.gsm_test()
+    assert found["worst_channel"] == hot
+    # 1.58 dB more interferer at the stage gives three times that at its output, less once through the gain
+    assert found["products"][hot] - found["products"]["middle"] == pytest.approx(2 * 20 * math.log10(1.2), abs=0.05)
+    assert found["margin_db"] == pytest.approx(model.DCS1800.product_limit_dbm - found["products"][hot])
+
+
+def test_unknown_band_fails():
+    with pytest.raises(ValueError, match="unknown"):
+        model.gsm_margin_limit(1.0, band="unknown")
+    with pytest.raises(ValueError):
+        model.from_parameters(known_parameters() | {"band": "gsm1900"})
+
+
+def test_a_dcs_run_names_its_own_margin():
+    gsm = model.from_parameters(known_parameters()).figures()
+    dcs = model.from_parameters(known_parameters() | {"band": "dcs1800"}).figures()
+    assert "gsm_margin_db" in gsm and "dcs_margin_db" not in gsm
+    assert "dcs_margin_db" in dcs and "gsm_margin_db" not in dcs
+    assert dcs["dcs_product_dbm"] == pytest.approx(gsm["gsm_product_dbm"], abs=1e-6)

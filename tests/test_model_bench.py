@@ -24,10 +24,10 @@ def sines(time, phasors):
     return sum((p * np.exp(2j * math.pi * f * (time - time[0]))).real for f, p in phasors.items())
 
 
-def pulse_train(time, centre, duty, edge=40e-12, low=0.0, high=1.8):
+def pulse_train(time, centre, duty, edge=40e-12, low=0.0, high=1.8, period=PERIOD):
     """Trapezoids of the given duty at half swing, each high interval centred on centre + k periods."""
-    offset = (time - centre + PERIOD / 2) % PERIOD - PERIOD / 2
-    half = duty * PERIOD / 2
+    offset = (time - centre + period / 2) % period - period / 2
+    half = duty * period / 2
     level = np.clip((half - np.abs(offset)) / edge + 0.5, 0.0, 1.0)
     return low + (high - low) * level
 
@@ -52,46 +52,52 @@ def test_a_gate_that_never_switches_is_an_error():
 
 
 # QUAD RUN
-def quad_record(z_in=complex(180, -60), lowpass=complex(0.7, -0.25), im3=0.01, beside=0.0):
+def quad_record(z_in=complex(180, -60), lowpass=complex(0.7, -0.25), im3=0.01, beside=0.0, band=model_bench.GSM900):
     time = TIME[::5]
-    rf = {model_bench.F_RF1: 0.6 + 0.1j, model_bench.F_RF2: -0.2 + 0.55j}
+    lo, (f_rf1, f_rf2) = band.f_lo, band.rf_tones
+    rf = {f_rf1: 0.6 + 0.1j, f_rf2: -0.2 + 0.55j}
     ifq = {140e6: im3 * (1 - 1j), 160e6: 0.4 - 0.07j, 180e6: -0.37 - 0.17j, 200e6: im3 * (-0.6 - 0.8j),
-           1625e6: 0.35 + 0.03j, 1645e6: -0.26 - 0.23j}
+           f_rf1 + lo: 0.35 + 0.03j, f_rf2 + lo: -0.26 - 0.23j}
     gate = {f: p * (lowpass if f < 1e9 else lowpass / 4) for f, p in ifq.items()}
     current = {f: v / z_in for f, v in rf.items()}
     # each terminal carries the differential current, with a common part that the measure must drop
     common = {f: 1e-3 * (1 + 1j) for f in rf}
     part = {
         "time": time,
-        "vrf": sines(time, rf | {LO: 0.02}),
+        "vrf": sines(time, rf | {lo: 0.02}),
         "irf_p": sines(time, {f: current[f] + common[f] for f in rf}),
         "irf_n": sines(time, {f: -current[f] + common[f] for f in rf}),
         # the last tone is left out of the main fit and fitted only in the floor's check
-        "vifq": sines(time, ifq | {3 * LO - model_bench.F_RF1: 0.05, 5 * LO - 2 * model_bench.F_RF1 + model_bench.F_RF2: beside}),
+        "vifq": sines(time, ifq | {3 * lo - f_rf1: 0.05, 5 * lo - 2 * f_rf1 + f_rf2: beside}),
         "vgate": sines(time, gate),
-        "lop": pulse_train(time, 0.3e-9, 0.5),
-        "lon": pulse_train(time, 0.3e-9 + PERIOD / 2, 0.5),
-        "vif": sines(time, {160e6: 0.3, LO: 2e-4 - 1e-4j}),
-        "vlob": sines(time, {LO: 0.5 + 0.2j, 2 * LO: 0.05}),
+        "lop": pulse_train(time, 0.3e-9, 0.5, period=1 / lo),
+        "lon": pulse_train(time, 0.3e-9 + 0.5 / lo, 0.5, period=1 / lo),
+        "vif": sines(time, {160e6: 0.3, lo: 2e-4 - 1e-4j}),
+        "vlob": sines(time, {lo: 0.5 + 0.2j, 2 * lo: 0.05}),
     }
     return part, rf, ifq
 
 
-def test_quad_phasors_impedance_and_low_pass():
-    part, rf, ifq = quad_record()
-    quad, lo, z_in, balun_swing, margin = model_bench.quad_and_lo(part)
+@pytest.mark.parametrize("band", [model_bench.GSM900, model_bench.DCS1800], ids=lambda band: band.name)
+def test_quad_phasors_impedance_and_low_pass(band):
+    part, rf, ifq = quad_record(band=band)
+    quad, lo, z_in, balun_swing, margin = model_bench.quad_and_lo(part, band)
+    f_rf1, f_rf2 = band.rf_tones
     assert z_in == pytest.approx(complex(180, -60), rel=1e-4)
-    assert quad["rf_tones"][-10e6] == pytest.approx(rf[model_bench.F_RF1], abs=1e-5)
-    assert quad["rf_tones"][10e6] == pytest.approx(rf[model_bench.F_RF2], abs=1e-5)
+    assert quad["rf_tones"][-10e6] == pytest.approx(rf[f_rf1], abs=1e-5)
+    assert quad["rf_tones"][10e6] == pytest.approx(rf[f_rf2], abs=1e-5)
     assert quad["if_tones"][-30e6] == pytest.approx(ifq[140e6], abs=1e-6)
     assert quad["if_tones"][30e6] == pytest.approx(ifq[200e6], abs=1e-6)
     assert quad["if_tones"][10e6] == pytest.approx(ifq[180e6], abs=1e-6)
-    assert quad["sum_tones"][-10e6] == pytest.approx(ifq[1625e6], abs=1e-6)
+    assert quad["sum_tones"][-10e6] == pytest.approx(ifq[f_rf1 + band.f_lo], abs=1e-6)
+    assert quad["sum_tones"][10e6] == pytest.approx(ifq[f_rf2 + band.f_lo], abs=1e-6)
     assert quad["lowpass_if"] == pytest.approx(complex(0.7, -0.25), abs=1e-5)
     assert quad["lowpass_sum"] == pytest.approx(complex(0.7, -0.25) / 4, abs=1e-5)
     assert lo["leak_v"] == pytest.approx(2e-4 - 1e-4j, abs=1e-7)
+    assert lo["duty_p"] == pytest.approx(0.5, abs=0.01)
     assert balun_swing == pytest.approx(0.5 + 0.2j, abs=1e-6)
     assert margin > 40
+
 
 
 def test_im3_buried_in_the_fit_floor_is_seen():
@@ -153,6 +159,73 @@ def test_series_load_of_either_sign():
     assert inductive["load_c"] >= 1.0
     with pytest.raises(ValueError):
         model_bench.series_load(complex(-5, 10), model_bench.F_RF)
+
+
+def dcs_fixture_tables(h_rf):
+    band = model_bench.DCS1800
+    params = band.deck_params()
+    frequency = np.linspace(params["sweep_start"], params["sweep_stop"], params["sweep_points"])
+    h = np.where(np.abs(frequency - band.f_rf) < 1, h_rf, 0.3 - 0.1j)
+    sweep = {"frequency": frequency, "h_re": h.real, "h_im": h.imag,
+             "zs_re": np.full_like(frequency, 205.0), "zs_im": np.full_like(frequency, -20.0)}
+    channels = np.linspace(params["channel_start"], params["channel_stop"], params["channel_points"])
+    gain = np.where(np.abs(channels - 1784.8e6) < 1, 0.8, 0.9)
+    table = {"frequency": channels, "h_re": gain, "h_im": np.zeros_like(channels)}
+    noise = {"frequency": frequency, "density": np.where(np.abs(frequency - 1407.5e6) < 1, 3e-19, 1e-19)}
+    return sweep, table, noise
+
+
+def test_dcs_fixture_reads_its_own_bands():
+    found = model_bench.fixture(*dcs_fixture_tables(0.5j), complex(200, 0), model_bench.DCS1800)
+    assert found["loss_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert found["h"]["image"] == pytest.approx(0.3 - 0.1j)
+    assert found["h"]["channel_high"] == pytest.approx(0.8)
+    assert found["h"]["channel_low"] == pytest.approx(0.9)
+    assert found["noise_v2"]["image"] == pytest.approx(3e-19)
+    assert found["z_source"] == pytest.approx(205 - 20j)
+    # the GSM900 channels are not in the DCS1800 sweep
+    with pytest.raises(waves.BadRecord):
+        model_bench.fixture(*dcs_fixture_tables(0.5j), complex(200, 0))
+
+
+# BANDS
+def test_gsm900_deck_frequencies():
+    params = model_bench.GSM900.deck_params()
+    assert (params["f_lo"], params["f_rf"], params["f_rf1"], params["f_rf2"]) == (732.5e6, 902.5e6, 892.5e6, 912.5e6)
+    assert (params["sweep_start"], params["sweep_stop"], params["sweep_points"]) == (562.5e6, 2367.5e6, 362)
+    assert (params["channel_start"], params["channel_stop"], params["channel_points"]) == (890.2e6, 914.8e6, 247)
+    assert params["fix_f0"] == 902.5e6
+
+
+def test_dcs1800_deck_frequencies():
+    band = model_bench.DCS1800
+    params = band.deck_params()
+    assert (params["f_lo"], params["f_rf"], params["f_rf1"], params["f_rf2"]) == (1577.5e6, 1747.5e6, 1737.5e6, 1757.5e6)
+    assert (params["sweep_start"], params["sweep_stop"], params["sweep_points"]) == (1407.5e6, 4902.5e6, 700)
+    assert (params["channel_start"], params["channel_stop"], params["channel_points"]) == (1710.2e6, 1784.8e6, 747)
+    assert params["fix_f0"] == 1747.5e6
+    assert band.f_sum == 3325e6
+
+
+@pytest.mark.parametrize("band", [model_bench.GSM900, model_bench.DCS1800], ids=lambda band: band.name)
+def test_every_band_and_channel_lies_on_its_sweep(band):
+    params = band.deck_params()
+    for frequency in band.fixture_bands.values():
+        steps = (frequency - params["sweep_start"]) / model_bench.FIXTURE_STEP_HZ
+        assert steps == pytest.approx(round(steps), abs=1e-6) and 0 <= round(steps) < params["sweep_points"]
+    for frequency in band.channels.values():
+        steps = (frequency - params["channel_start"]) / model_bench.CHANNEL_STEP_HZ
+        assert steps == pytest.approx(round(steps), abs=1e-6) and 0 <= round(steps) < params["channel_points"]
+
+
+def test_no_block_deck_sets_a_band_parameter():
+    # the runner's .param lines come first, and ngspice keeps the last definition of a name
+    names = set(model_bench.GSM900.deck_params())
+    for deck in model_bench.DECKS.glob("*.sp"):
+        for line in deck.read_text().split("\n"):
+            if line.lower().startswith(".param"):
+                defined = set(re.findall(r"(\w+)\s*=", line))
+                assert not defined & names, f"{deck.name} sets {', '.join(sorted(defined & names))}"
 
 
 # NOISE
@@ -248,7 +321,7 @@ exit {code}
 """
 
 
-def fake_run(tmp_path, monkeypatch, code=0, log=None, records=()):
+def fake_run(tmp_path, monkeypatch, code=0, log=None, records=(), band=model_bench.GSM900):
     """A run folder with header and netlist, and a fake ngspice on PATH that leaves the given log and records."""
     cases = tmp_path / "cases"
     cases.mkdir()
@@ -264,7 +337,7 @@ def fake_run(tmp_path, monkeypatch, code=0, log=None, records=()):
     folder.mkdir()
     (folder / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
     (folder / "cells.spice").write_text("* cells\n")
-    return model_bench.Runner(folder, folder / "header.spice", folder / "cells.spice", 1.62)
+    return model_bench.Runner(folder, folder / "header.spice", folder / "cells.spice", 1.62, band)
 
 
 def test_wrapper_deck_and_spiceinit(tmp_path, monkeypatch):
@@ -279,6 +352,16 @@ def test_wrapper_deck_and_spiceinit(tmp_path, monkeypatch):
     assert "set num_threads=1" in (runner.folder / ".spiceinit").read_text()
     table = runner.table("switches.data", ["r_on_p", "r_on_n"])
     assert table["r_on_p"][0] == pytest.approx(9.7)
+
+
+@pytest.mark.parametrize("band", [model_bench.GSM900, model_bench.DCS1800], ids=lambda band: band.name)
+def test_the_deck_carries_the_band(tmp_path, monkeypatch, band):
+    runner = fake_run(tmp_path, monkeypatch, band=band)
+    runner.run("chain")
+    deck = (runner.folder / "chain.sp").read_text().split("\n")
+    assert f".param f_lo = {band.f_lo!r}" in deck
+    assert f".param fix_f0 = {band.fixture_hz!r}" in deck
+    assert f".param f_rf = {band.f_rf!r}" in deck
 
 
 def test_an_error_in_the_log_fails(tmp_path, monkeypatch):
@@ -379,6 +462,22 @@ def test_figures_and_parameter_file(tmp_path, monkeypatch, capsys):
     written = json.loads((tmp_path / "model_parameters.json").read_text())
     assert written["buffer"]["a3"] == [0.0, -0.2]
     assert written["quad"]["z_if"] == [250.0, -45.0]
+
+
+def test_the_band_option_reaches_the_runner(tmp_path, monkeypatch, capsys):
+    bands = []
+    params = {"buffer": {}, "transistors": {"gain_db": -0.5}}
+    monkeypatch.setattr(model_bench, "model", stand_in_model)
+    monkeypatch.setattr(model_bench, "parameters", lambda runner, celsius: (params, [], {}))
+    monkeypatch.setattr(model_bench, "Runner", lambda *args: bands.append(args[-1]))
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+               "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    assert model_bench.main(["--band", "dcs1800"], environ) == 0
+    assert model_bench.main([], environ) == 0
+    assert bands == [model_bench.DCS1800, model_bench.GSM900]
+    with pytest.raises(SystemExit) as stopped:
+        model_bench.main(["--band", "unknown"], environ)
+    assert stopped.value.code != 0
 
 
 def test_a_model_figure_that_is_not_finite_fails(tmp_path, monkeypatch):

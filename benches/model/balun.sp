@@ -1,4 +1,5 @@
 * NOISE AND GAIN OF THE LO BALUN WITH ITS BIAS, FROM THE 50 OHM LO SOURCE
+* Noise at f_lo - 170 MHz, which mixes down to the IF, and gain at f_lo; the runner sets f_lo
 
 * SUPPLY
 vsup_a sup_a 0 {vdd}
@@ -16,16 +17,19 @@ xbalun vdda vss nbias vcg vcs lo_in lo_bp lo_bn sr_lo_balun
 vlo lo_src 0 dc 0 ac 1
 rlo lo_src lo_in 50
 
+.csparam image_hz = {f_lo - 170e6}
+.csparam lo_hz = {f_lo}
+
 .control
 set wr_singlescale
 set wr_vecnames
 
-noise v(lo_bp, lo_bn) vlo lin 1 562.5e6 562.5e6
+noise v(lo_bp, lo_bn) vlo lin 1 $&image_hz $&image_hz
 setplot noise1
 let density = onoise_spectrum ^ 2
 wrdata balun_noise.data density
 
-ac lin 1 732.5e6 732.5e6
+ac lin 1 $&lo_hz $&lo_hz
 let gain_re = real(v(lo_bp) - v(lo_bn))
 let gain_im = imag(v(lo_bp) - v(lo_bn))
 wrdata balun_gain.data gain_re gain_im

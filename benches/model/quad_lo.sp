@@ -3,8 +3,8 @@
 * fitted there put the chain's IIP3 2.9 dB low. -4 dBm from 50 ohm puts about -5 dBm on the terminals after
 * the fixture's loss, where the IM3 products stand 30 to 47 dB above the fit's floor, which the runner checks
 * (model bench at the five corners on the extracted quad). At -6 dBm the cold corners kept only 24 dB.
-.param lo_dbm = 0 f_lo = 732.5e6
-.param f_rf1 = 892.5e6 f_rf2 = 912.5e6 rf_dbm = -4
+* The runner sets the band's f_lo, the tones f_rf1 and f_rf2 and the fixture's centre fix_f0.
+.param lo_dbm = 0 rf_dbm = -4
 .param rf_emf = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))}
 
 .include ../harness.inc
@@ -15,7 +15,7 @@
 vrf_1 rf_src1 0 dc 0 sin(0 {rf_emf} {f_rf1})
 vrf_2 rf_src rf_src1 dc 0 sin(0 {rf_emf} {f_rf2})
 rrf rf_src rf_in 50
-xfix rf_in fix_p fix_n rf_fixture
+xfix rf_in fix_p fix_n rf_fixture f0={fix_f0}
 vrf_p2 fix_p rf_p dc 0
 vrf_n2 fix_n rf_n dc 0
 .include ../rf_fixture.inc
