@@ -50,7 +50,7 @@ C {lab_pin.sym} -480 130 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -520 100 0 0 {name=l15 lab=tail_gate}
 C {lab_pin.sym} -480 100 0 1 {name=l16 lab=vss}
 T {one tail finger, 50 u} -440 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 300 0 0 {name=MT L=0.5 W=100 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -500 300 0 0 {name=MT L=0.5 W=150 nf=30 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -58,18 +58,18 @@ C {lab_pin.sym} -480 270 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} -480 330 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -520 300 0 0 {name=l19 lab=tail_gate}
 C {lab_pin.sym} -480 300 0 1 {name=l20 lab=vss}
-T {20 fingers of MB4: 1 m at tt, 0.15 V headroom} -440 290 0 0 0.2 0.2 {}
+T {30 fingers of MB4: 1.5 m at tt, so that RL can halve its time constant at 1615 MHz} -440 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 500 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 470 0 1 {name=l21 lab=tail_gate}
 C {lab_pin.sym} -500 530 0 1 {name=l22 lab=vss}
 T {tail gate filter} -460 490 0 0 0.2 0.2 {}
 T {LIMITER} 0 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -700 0 0 {name=RL1 W=1 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -700 0 0 {name=RL1 W=1 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -730 0 1 {name=l23 lab=vddlo}
 C {lab_pin.sym} 0 -670 0 1 {name=l24 lab=limit_n}
 C {lab_pin.sym} -20 -700 0 0 {name=l25 lab=vss}
-T {L 3 holds swing at ss_cold} 40 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 -700 0 0 {name=RL2 W=1 L=3 model=res_high_po spiceprefix=X mult=1}
+T {L 2 with 1.5 m: the swing of L 3 at 1 m, at 1.5 times the bandwidth (duty 47/53% at 1615 MHz ss_cold, against 41/61% with L 3)} 40 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 250 -700 0 0 {name=RL2 W=1 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 -730 0 1 {name=l26 lab=vddlo}
 C {lab_pin.sym} 250 -670 0 1 {name=l27 lab=limit_p}
 C {lab_pin.sym} 230 -700 0 0 {name=l28 lab=vss}
@@ -99,12 +99,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CC2 model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 250 -130 0 1 {name=l39 lab=slice_n}
 C {lab_pin.sym} 250 -70 0 1 {name=l40 lab=limit_n}
 C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=RB1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 70 0 1 {name=l41 lab=trip}
+C {lab_pin.sym} 0 70 0 1 {name=l41 lab=rb_p}
 C {lab_pin.sym} 0 130 0 1 {name=l42 lab=slice_p}
 C {lab_pin.sym} -20 100 0 0 {name=l43 lab=vss}
 T {40 k from trip replica} 40 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 250 100 0 0 {name=RB2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 250 70 0 1 {name=l44 lab=trip}
+C {lab_pin.sym} 250 70 0 1 {name=l44 lab=rb_n}
 C {lab_pin.sym} 250 130 0 1 {name=l45 lab=slice_n}
 C {lab_pin.sym} 230 100 0 0 {name=l46 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MRP L=0.15 W=11.25 nf=1 mult=1
@@ -121,7 +121,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l51 lab=trip}
-C {lab_pin.sym} 20 530 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 20 530 0 1 {name=l52 lab=trip_s}
 C {lab_pin.sym} -20 500 0 0 {name=l53 lab=trip}
 C {lab_pin.sym} 20 500 0 1 {name=l54 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -346,3 +346,118 @@ C {lab_pin.sym} 900 780 0 1 {name=l160 lab=vss}
 C {capa.sym} 1050 750 0 0 {name=cw_lo_dn value=20f}
 C {lab_pin.sym} 1050 720 0 1 {name=l161 lab=lo_dn}
 C {lab_pin.sym} 1050 780 0 1 {name=l162 lab=vss}
+T {POWER-DOWN} -1300 -900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -750 0 0 {name=MLE L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 -780 0 1 {name=l400 lab=dis_lo}
+C {lab_pin.sym} -1280 -720 0 1 {name=l401 lab=vss}
+C {lab_pin.sym} -1320 -750 0 0 {name=l402 lab=enable}
+C {lab_pin.sym} -1280 -750 0 1 {name=l403 lab=vss}
+T {level shifter into vddlo: N W 1 outpulls P W 0.42 L 0.5 with vdda 0.36 V under vddlo} -1240 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -600 0 0 {name=MLD L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 -630 0 1 {name=l404 lab=en_lo}
+C {lab_pin.sym} -1280 -570 0 1 {name=l405 lab=vss}
+C {lab_pin.sym} -1320 -600 0 0 {name=l406 lab=disable}
+C {lab_pin.sym} -1280 -600 0 1 {name=l407 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -450 0 0 {name=MLPE L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 -480 0 1 {name=l408 lab=vddlo}
+C {lab_pin.sym} -1280 -420 0 1 {name=l409 lab=en_lo}
+C {lab_pin.sym} -1320 -450 0 0 {name=l410 lab=dis_lo}
+C {lab_pin.sym} -1280 -450 0 1 {name=l411 lab=vddlo}
+T {cross-coupled: no static current at either level} -1240 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -300 0 0 {name=MLPD L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 -330 0 1 {name=l412 lab=vddlo}
+C {lab_pin.sym} -1280 -270 0 1 {name=l413 lab=dis_lo}
+C {lab_pin.sym} -1320 -300 0 0 {name=l414 lab=en_lo}
+C {lab_pin.sym} -1280 -300 0 1 {name=l415 lab=vddlo}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -150 0 0 {name=MBP L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 -180 0 1 {name=l416 lab=vddlo}
+C {lab_pin.sym} -1280 -120 0 1 {name=l417 lab=bias_p}
+C {lab_pin.sym} -1320 -150 0 0 {name=l418 lab=en_lo}
+C {lab_pin.sym} -1280 -150 0 1 {name=l419 lab=vddlo}
+T {holds the limiter's bias mirror off} -1240 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 0 0 0 {name=MBT L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 -30 0 1 {name=l420 lab=tail_gate}
+C {lab_pin.sym} -1280 30 0 1 {name=l421 lab=vss}
+C {lab_pin.sym} -1320 0 0 0 {name=l422 lab=dis_lo}
+C {lab_pin.sym} -1280 0 0 1 {name=l423 lab=vss}
+T {and the tail off, against leakage into CB} -1240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 150 0 0 {name=MRS L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 120 0 1 {name=l424 lab=trip_s}
+C {lab_pin.sym} -1280 180 0 1 {name=l425 lab=vss}
+C {lab_pin.sym} -1320 150 0 0 {name=l426 lab=en_lo}
+C {lab_pin.sym} -1280 150 0 1 {name=l427 lab=vss}
+T {cuts the replica: W 20 keeps its drop near 10 mV, trip within 5 mV} -1240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 300 0 0 {name=MSB1 L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 270 0 1 {name=l428 lab=trip}
+C {lab_pin.sym} -1280 330 0 1 {name=l429 lab=rb_p}
+C {lab_pin.sym} -1320 300 0 0 {name=l430 lab=en_lo}
+C {lab_pin.sym} -1280 300 0 1 {name=l431 lab=vss}
+T {opens RB1; W 20 nf 4, since a weak switch lets the slice swing at rb_p modulate it, and the rectified current moves both slices' bias (18 ps skew with W 1 at ss_hot)} -1240 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 450 0 0 {name=MSB2 L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 420 0 1 {name=l432 lab=trip}
+C {lab_pin.sym} -1280 480 0 1 {name=l433 lab=rb_n}
+C {lab_pin.sym} -1320 450 0 0 {name=l434 lab=en_lo}
+C {lab_pin.sym} -1280 450 0 1 {name=l435 lab=vss}
+T {the same in the other chain} -1240 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 600 0 0 {name=MCP L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 570 0 1 {name=l436 lab=slice_p}
+C {lab_pin.sym} -1280 630 0 1 {name=l437 lab=vss}
+C {lab_pin.sym} -1320 600 0 0 {name=l438 lab=dis_lo}
+C {lab_pin.sym} -1280 600 0 1 {name=l439 lab=vss}
+T {slice_p to vss: chain A rests with lo_dp high} -1240 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 750 0 0 {name=MCN L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 720 0 1 {name=l440 lab=vddlo}
+C {lab_pin.sym} -1280 780 0 1 {name=l441 lab=slice_n}
+C {lab_pin.sym} -1320 750 0 0 {name=l442 lab=en_lo}
+C {lab_pin.sym} -1280 750 0 1 {name=l443 lab=vddlo}
+T {slice_n to vddlo: chain B rests with lo_dn low} -1240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 900 0 0 {name=MCPD L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 870 0 1 {name=l444 lab=slice_n}
+C {lab_pin.sym} -1280 930 0 1 {name=l445 lab=vss}
+C {lab_pin.sym} -1320 900 0 0 {name=l446 lab=vss}
+C {lab_pin.sym} -1280 900 0 1 {name=l447 lab=vss}
+T {dummies: each slice node carries one N and one P drain} -1240 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 1050 0 0 {name=MCND L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 1020 0 1 {name=l448 lab=vddlo}
+C {lab_pin.sym} -1280 1080 0 1 {name=l449 lab=slice_p}
+C {lab_pin.sym} -1320 1050 0 0 {name=l450 lab=vddlo}
+C {lab_pin.sym} -1280 1050 0 1 {name=l451 lab=vddlo}
