@@ -69,9 +69,14 @@ crossings: netlists extract
 	-$(CROSS_SIM) buffer_two_tone --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/buffer_two_tone
 	-$(CROSS_SIM) lo_path two_tone --corner ss_cold,ff_hot --at lo_dbm=-3 --out $(CROSSINGS_OUT)/lo_minus_3dbm
 	-$(CROSS_SIM) lo_path two_tone --corner ss_cold,ff_hot --at lo_dbm=3 --out $(CROSSINGS_OUT)/lo_plus_3dbm
+	-$(CROSS_SIM) two_tone_dcs --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/two_tone_dcs
+	-$(CROSS_SIM) function_dcs --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/function_dcs
+	-$(CROSS_SIM) lo_path_dcs --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/lo_path_dcs
+	-$(CROSS_SIM) power_down wake_up --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/modes
 	$(PYTHON) -m spruce.crossings $(CROSSINGS_OUT) --bench two_tone --bench lo_path --bench function --bench startup \
 		--bench buffer_two_tone --bench lo_path=lo_minus_3dbm --bench two_tone=lo_minus_3dbm \
-		--bench lo_path=lo_plus_3dbm --bench two_tone=lo_plus_3dbm > $(CROSSINGS_OUT)/tables.md
+		--bench lo_path=lo_plus_3dbm --bench two_tone=lo_plus_3dbm --bench two_tone_dcs --bench function_dcs \
+		--bench lo_path_dcs --bench power_down=modes --bench wake_up=modes > $(CROSSINGS_OUT)/tables.md
 	@echo "tables in $(CROSSINGS_OUT)/tables.md"
 
 # the 30-sample skew run at the corner or crossing with the largest worst sample of eight

@@ -42,6 +42,10 @@ FIGURES = {
     "function": [("gain_db", "min")],
     "startup": [("ratio", "range"), ("leg_pct", "max")],
     "buffer_two_tone": [("iip3_dbm", "min"), ("gain_db", "min"), ("pair_headroom_v", "min")],
+    "two_tone_dcs": [("iip3_dbm", "min"), ("gain_db", "min")],
+    "function_dcs": [("gain_db", "min")],
+    "lo_path_dcs": [("skew_ps", "max"), ("isolation_db", "min"), ("idd_ma", "max"), ("idd_lo_ma", "max"), ("duty_p_pct", "range"),
+                    ("duty_n_pct", "range"), ("rise_p_ps", "max"), ("rise_n_ps", "max")],
     "power_down": [("idd_off_ua", "max"), ("idd_off_a_ua", "max"), ("idd_off_lo_ua", "max")],
     "wake_up": [("wake_error_db", "max"), ("gain_woken_db", "min"), ("idd_woken_ma", "max")],
 }
