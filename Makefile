@@ -70,7 +70,7 @@ crossings: netlists extract
 	-$(CROSS_SIM) lo_path two_tone --corner ss_cold,ff_hot --at lo_dbm=-3 --out $(CROSSINGS_OUT)/lo_minus_3dbm
 	-$(CROSS_SIM) lo_path two_tone --corner ss_cold,ff_hot --at lo_dbm=3 --out $(CROSSINGS_OUT)/lo_plus_3dbm
 	-$(CROSS_SIM) two_tone_dcs --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/two_tone_dcs
-	-$(CROSS_SIM) function_dcs --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/function_dcs
+	-$(CROSS_SIM) function_dcs --corner $(CROSSINGS) --at f_rf=1747.5e6 --out $(CROSSINGS_OUT)/function_dcs
 	-$(CROSS_SIM) lo_path_dcs --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/lo_path_dcs
 	-$(CROSS_SIM) power_down wake_up --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/modes
 	$(PYTHON) -m spruce.crossings $(CROSSINGS_OUT) --bench two_tone --bench lo_path --bench function --bench startup \

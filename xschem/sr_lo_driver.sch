@@ -58,7 +58,7 @@ C {lab_pin.sym} -480 270 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} -480 330 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -520 300 0 0 {name=l19 lab=tail_gate}
 C {lab_pin.sym} -480 300 0 1 {name=l20 lab=vss}
-T {30 fingers of MB4: 1.5 m at tt, so that RL can halve its time constant at 1615 MHz} -440 290 0 0 0.2 0.2 {}
+T {30 fingers of MB4: 1.5 m at tt, so that RL can drop its time constant at 1615 MHz} -440 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 500 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 470 0 1 {name=l21 lab=tail_gate}
 C {lab_pin.sym} -500 530 0 1 {name=l22 lab=vss}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l48 lab=vddlo}
 C {lab_pin.sym} -20 300 0 0 {name=l49 lab=trip}
 C {lab_pin.sym} 20 300 0 1 {name=l50 lab=vddlo}
 T {one finger of the first inverter, so its trip} 60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MRN L=0.15 W=4.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MRN L=0.15 W=4.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -124,6 +124,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l51 lab=trip}
 C {lab_pin.sym} 20 530 0 1 {name=l52 lab=trip_s}
 C {lab_pin.sym} -20 500 0 0 {name=l53 lab=trip}
 C {lab_pin.sym} 20 500 0 1 {name=l54 lab=vss}
+T {N W 4.6: the first inverter's finger (4.5) plus 2% against the drop across MRS; trip 2.6 mV over the unswitched replica at tt, 3.9 mV at W 4.5} 60 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 370 0 1 {name=l55 lab=trip}
 C {lab_pin.sym} 250 430 0 1 {name=l56 lab=vss}
