@@ -233,8 +233,8 @@ Review of the second-stage plan
 One independent review read the specification and the plan's second stage (margins, power-down,
 DCS1800, the rest of the core drawn, run time) after the specification had been built. It worked
 cases by hand, simulated nothing, and reported four serious faults. No limit of the specification
-was eased. R21 and R22 are covered by the margins work below; R23 and R24 belong to the power-down
-and DCS1800 modes, which are not built yet.
+was eased. R21 and R22 are covered by the margins work below, and R22 to R24 by the power-down and
+DCS1800 modes.
 
 .. list-table::
    :header-rows: 1
@@ -269,18 +269,28 @@ and DCS1800 modes, which are not built yet.
      - Rows supply_current_margin (26.5 mA, nominal) and supply_current_samples (27.5 mA, eight
        samples) at tt, iip3_margin and gain_margin at every corner, and noise_figure (13 dB, open
        in signoff/pending) on the model at every corner (exist). lo_path prints vdda's and vddlo's
-       currents. The DCS1800 row itself comes with that mode (not built).
+       currents. Row supply_current_dcs (33 mA at tt, lo_path_dcs at 1615 MHz, which prints the
+       split between vdda and vddlo) in CI (exists).
    * - R23
      - The modes' run time was undercounted: 63 decks rather than 25, and a 10 us wake-up or a
        2 us power-down hold would break the per-deck cap several times over.
      - serious
-     - Benches sized for CI time: one DCS1800 frequency in CI, power-down current from a 50 ns
-       window, a 0.5 us wake-up judged against its own settled run.
-     - Not built yet (power-down and DCS1800 modes).
+     - Benches sized for CI time: one DCS1800 frequency in CI (function_dcs at 1747.5 MHz, the
+       band edges by `make function_dcs_edges`), lo_path_dcs with eight seeds at ss_cold and ff_hot
+       and nominal at tt, power-down current from a 50 ns window after the .op, a 0.5 us wake-up
+       judged in one deck against its own settled run (5 ps step, about 2.5 CPU-minutes at tt), the
+       en cycle as a make target. The configurations run side by side in `make signoff`.
+     - The closing note of each landing gives the CI time, CPU-minutes and longest deck (exists).
+       Rows power_down_current and wake_up at every corner in CI; `make en_cycle`,
+       `make power_down_split` and `make wake_leg_open` (exist, results in doc/datasheet.md).
    * - R24
      - In power-down the slicer bias resistors tie inputs pulled to opposite rails through the
        trip replica, 25 uA with 36 kohm each, over a 10 uA row.
      - serious
      - Every such resistor is opened by a series switch driven by en level-shifted into vddlo,
-       identical in both chains.
-     - Not built yet (power-down mode).
+       identical in both chains (MSB1 and MSB2 in sr_lo_driver, W 20 so that the slice swing does
+       not modulate them); the replica is cut by a series switch and the slicer inputs are clamped
+       to opposite rails, with dummy clamps so each slice node carries the same drains.
+     - Rows power_down_current (100 uA, every corner) and power_down_current_tt (10 uA) in CI; the
+       planted fault slice_clamp_to_vddlo, caught by power_down_current_tt; `make
+       power_down_split` at the two split-supply crossings (exist).

@@ -4,7 +4,9 @@ Spruce-ring is the receive downconversion mixer of a GSM900 base-station receive
 a resistive, double-balanced CMOS ring mixer that takes 890 to 915 MHz to a 170 MHz IF with a
 low-side LO at 720 to 745 MHz. Its main figure is an input IP3 of at least +10 dBm at the IP's
 RF terminals. The LO arrives as a 0 dBm sine from 50 ohm and is turned on chip into a full-rail
-square wave at the switch gates, so the quad's linearity does not depend on LO power.
+square wave at the switch gates, so the quad's linearity does not depend on LO power. The same
+circuit serves DCS1800 (1710 to 1785 MHz, LO 1540 to 1615 MHz) behind a balun tuned to that band,
+and a pin en, active high, puts the whole IP into power-down.
 
 ```
  lo_in ─[sr_lo_balun]─ lo_bp/lo_bn ─[sr_lo_driver]─ lo_dp/lo_dn ─┐
@@ -29,64 +31,85 @@ doc/datasheet.md describes the IP for its user, with every row at every corner, 
 model, the GSM intermodulation margin, the noise figure estimate and its sources, return loss, P1dB
 and the plots.
 
-The figures below come from `.ci/run` on a clean clone of commit fff6460 (9 min 32 s on 8 cores,
-33.5 CPU-minutes), which ran `signoff run` on signoff/spruce_ring.toml and signoff/sr_quad.toml.
-Its spec/values.csv of spruce_ring equals that of the same run at commit db0fb09, whose circuit is
-the same; between the two, the quad-alone bench took the new buffer's input network as its load.
-Every row of the whole circuit simulates the quad from its layout: Magic's capacitance-only
-extraction with each device's fingers joined (build/extracted/sr_quad_merged.spice), with the other
-four blocks as schematics. signoff labels such figures "on the schematic" because four of the five
-blocks are not drawn. The corners are those of the locked limits, tt (1.80 V, 27 C), ss_cold
-(1.62 V, -40 C, high passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low
-passives), plus sf_cold (sf, 1.62 V, -40 C, high passives), a crossing kept as a corner of the
-project's own. Isolation and skew are the worst of eight fixed-seed mismatch samples at each of the
-four locked corners.
+The figures below come from `signoff run` of signoff/spruce_ring.toml and signoff/sr_quad.toml at
+commit da41257 on this machine (8 cores). Every row of the whole circuit simulates the quad from its
+layout: Magic's capacitance-only extraction with each device's fingers joined
+(build/extracted/sr_quad_merged.spice), with the other four blocks as schematics. signoff labels
+such figures "on the schematic" because four of the five blocks are not drawn. The corners are
+those of the locked limits, tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot
+(1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low passives), plus sf_cold (sf, 1.62 V,
+-40 C, high passives), a crossing kept as a corner of the project's own. Isolation and skew are the
+worst of eight fixed-seed mismatch samples at each of the four locked corners (at ss_cold and ff_hot
+in DCS1800).
 
 | Row | Limit | Worst, where | Range | Source | Status |
 |---|---|---|---|---|---|
-| Input IP3 (two_tone) | at least +10 dBm | +13.90 dBm, ss_hot | +13.90 to +15.05 dBm | extracted quad | met |
-| Input IP3, stretch, tt | at least +15 dBm | +15.05 dBm | | extracted quad | met |
-| Transducer gain (two_tone) | at least -5 dB | -3.24 dB, ss_hot | -3.24 to -1.28 dB | extracted quad | met |
-| Conversion gain, 890 to 915 MHz (function) | at least -5 dB | -2.92 dB, ss_hot, 890 MHz | -2.92 to -1.05 dB | extracted quad | met |
-| LO-to-IF isolation (lo_path) | at least 35 dB | 76.2 dB, ff_hot sample 1 | 76.2 to 85.7 dB | extracted quad | met |
-| LO skew at the quad gates (lo_path) | at most 15 ps | 2.53 ps, ss_hot sample 1 | 0.40 to 2.53 ps | extracted quad | met |
-| Supply current, tt (lo_path) | at most 30 mA | 24.06 mA | | extracted quad | met |
-| Bias start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 1.0004, ss_cold, 100 ns | 0.9999 to 1.0004 | extracted quad | met |
+| Input IP3 (two_tone) | at least +10 dBm | +13.66 dBm, ss_hot | +13.66 to +15.04 dBm | extracted quad | met |
+| Input IP3, stretch, tt | at least +15 dBm | +15.04 dBm | | extracted quad | met |
+| Transducer gain (two_tone) | at least -5 dB | -3.25 dB, ss_hot | -3.25 to -1.29 dB | extracted quad | met |
+| Conversion gain, 890 to 915 MHz (function) | at least -5 dB | -2.93 dB, ss_hot, 890 MHz | -2.93 to -1.05 dB | extracted quad | met |
+| LO-to-IF isolation (lo_path) | at least 35 dB | 75.8 dB, ff_hot sample 6 | 75.8 to 84.3 dB | extracted quad | met |
+| LO skew at the quad gates (lo_path) | at most 15 ps | 3.45 ps, ss_hot sample 1 | 0.65 to 3.45 ps | extracted quad | met |
+| Supply current, tt (lo_path) | at most 30 mA | 24.52 mA | | extracted quad | met |
+| Bias start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 1.0003, sf_cold, 10 ns | 0.9999 to 1.0003 | extracted quad | met |
 | Start-up leg current (startup) | at most 1% | 3.8e-6 %, ff_hot | | extracted quad | met |
-| Bias loop gain margin (bias_loop) | at least 2 dB | 4.31 dB, ff_hot | 4.31 to 5.02 dB | extracted quad | met |
+| Bias loop gain margin (bias_loop) | at least 2 dB | 4.32 dB, ff_hot | 4.32 to 5.02 dB | extracted quad | met |
 | Model against transistor gain, tt (model) | at most 0.5 dB | 0.010 dB | | model and extracted quad | met |
 | GSM intermodulation margin (model), the project's own row | at least 8.4 dB | 15.7 dB, ss_hot | 15.7 to 19.0 dB | model | met |
-| IIP3 margin (two_tone), the project's own row | at least +13.5 dBm | +13.90 dBm, ss_hot | | extracted quad | met |
-| Gain margin (two_tone), the project's own row | at least -4.5 dB | -3.24 dB, ss_hot | | extracted quad | met |
-| Supply current, tt, nominal and eight samples (lo_path), the project's own rows | at most 26.5 and 27.5 mA | 24.06 and 24.79 mA | | extracted quad | met |
-| Gate overshoot above its settled level (lo_path), the project's own row | at most 30 mV | 28.3 mV, ff_hot | 17.2 to 28.3 mV | extracted quad | met |
-| Gate rise, 10 to 90% (lo_path), the project's own rows | at most 60 ps | 58.9 ps, ss_hot | 42.1 to 58.9 ps | extracted quad | met |
+| IIP3 margin (two_tone), the project's own row | at least +13.5 dBm | +13.66 dBm, ss_hot | | extracted quad | met |
+| Gain margin (two_tone), the project's own row | at least -4.5 dB | -3.25 dB, ss_hot | | extracted quad | met |
+| Supply current, tt, nominal and eight samples (lo_path), the project's own rows | at most 26.5 and 27.5 mA | 24.52 and 26.24 mA | | extracted quad | met |
+| Gate overshoot above its settled level (lo_path), the project's own row | at most 30 mV | 28.0 mV, ff_hot | 17.5 to 28.0 mV | extracted quad | met |
+| Gate rise, 10 to 90% (lo_path), the project's own rows | at most 60 ps | 59.3 ps, ss_hot | 42.1 to 59.3 ps | extracted quad | met |
 | Noise figure estimate (model), the project's own row | at most 13 dB | 15.2 dB, ss_hot | 13.3 to 15.2 dB | model | open |
 | Quad alone, IIP3 (sr_quad.toml, quad) | at least +20 dBm | +20.69 dBm, ss_hot | +20.69 to +25.33 dBm | extracted quad (Magic's netlist) | met |
 
-Every row of the specification is met. The noise figure row is open in signoff/pending with its best
-figure after the recorded attempts of doc/failures.md. The IF buffer runs at 14.6 mA, so that the
-DCS1800 mode that is to come can stay under 33 mA, with a wide, degenerated pair, degenerated bleed
-sources, 300 ohm terminations and a 58 ohm, 4 pF low-pass. The last LO stage is neutralised by finger
-capacitors from the other phase's input.
+The DCS1800 and power-down rows are the project's own, in signoff/spruce_ring.toml.
 
-Five planted faults run in the same CI run. The buffer's inputs joined on if_qp fails function_tt,
-and the start-up sense device's gate on vss fails startup_release at every corner. The IF tail
-mirror typed 65 for 650 fails gsm_margin at every corner on the model (-15.0 to -10.7 dB), and iip3
-in a second entry (-1.4 to +1.1 dBm). The quad's layout with one switch half on the wrong IF net
-fails lvs in signoff/sr_quad.toml. The start-up leg left open is still not caught, because the core
-starts without it, and stands in signoff/pending. sr_quad passes DRC in both of the kit's decks and
-LVS.
+| Row (bench) | Limit | Worst, where | Range | Source | Status |
+|---|---|---|---|---|---|
+| DCS1800 input IP3, 1750 and 1770 MHz (two_tone_dcs) | at least +10 dBm | +14.27 dBm, ss_hot | +14.27 to +15.88 dBm | extracted quad | met |
+| DCS1800 transducer gain (two_tone_dcs) | at least -5 dB | -3.20 dB, ss_hot | -3.20 to -1.29 dB | extracted quad | met |
+| DCS1800 conversion gain at 1747.5 MHz (function_dcs) | at least -5 dB | -2.89 dB, ss_hot | -2.89 to -1.09 dB | extracted quad | met |
+| LO skew at 1615 MHz, eight samples at ss_cold and ff_hot (lo_path_dcs) | at most 6.9 ps | 3.80 ps, ss_cold sample 5 | 0.23 to 3.80 ps | extracted quad | met |
+| LO skew at 1615 MHz, tt nominal (lo_path_dcs) | at most 6.9 ps | 0.96 ps | | extracted quad | met |
+| LO-to-IF isolation at 1615 MHz (lo_path_dcs) | at least 35 dB | 74.7 dB, ff_hot sample 6 | 74.7 to 86.9 dB | extracted quad | met |
+| Supply current at 1615 MHz, tt (lo_path_dcs) | at most 33 mA | 29.47 mA | | extracted quad | met |
+| Model against transistor gain, DCS1800, tt (model_dcs) | at most 0.5 dB | 0.016 dB | | model and extracted quad | met |
+| DCS1800 intermodulation margin (model_dcs) | at least 8.7 dB | 15.6 dB, ss_hot | 15.6 to 19.1 dB | model | met |
+| Power-down current, en low, LO running (power_down) | at most 100 uA | 28.1 uA, ff_hot | 5.4 to 28.1 uA | extracted quad | met |
+| Power-down current, tt (power_down) | at most 10 uA | 6.07 uA | | extracted quad | met |
+| Gain 0.5 us after en rises, against the settled run (wake_up) | at most 0.5 dB | 0.0008 dB, ss_cold | | extracted quad | met |
+
+Every row of the specification is met. The noise figure row is open in signoff/pending with its best
+figure after the recorded attempts of doc/failures.md. The stretch IIP3 at tt holds by 0.04 dB, and
+the two-tone reading there falls on one of two start states of the LO chains, the other reading
++14.69 dBm (signoff/pending, iip3_start_state). The IF buffer runs at 14.6 mA so that DCS1800 stays
+under 33 mA. The LO driver's limiter runs at 1.5 mA with 640 ohm loads, which keeps the phases at 44
+to 56% duty at 1615 MHz, and the last LO stage is neutralised by finger capacitors from the other
+phase's input. The wake-up takes 125 ns (ff_hot) to 250 ns (ss_cold, sf_cold) from en rising to a
+gain within 0.5 dB of the settled circuit's.
+
+Six planted faults run in the same run. The buffer's inputs joined on if_qp fails function_tt, the
+start-up sense device's gate on vss fails startup_release at every corner, and the power-down clamp
+of slice_p wired to vddlo fails power_down_current_tt (10.4 mA). The IF tail mirror typed 65 for 650
+fails gsm_margin at every corner on the model (-15.0 to -10.7 dB), and iip3 in a second entry (-1.4
+to +1.1 dBm). The quad's layout with one switch half on the wrong IF net fails lvs in
+signoff/sr_quad.toml. The start-up leg left open is judged by the wake_up row, because a supply ramp
+starts the core without it but the held zero state of power-down does not (`make wake_leg_open`).
+sr_quad passes DRC in both of the kit's decks and LVS.
 
 The same run also printed these figures, which have no limit:
-- vdda carries 18.53 mA and vddlo 5.53 mA at tt, nominal
-- both LO phases stay within 47.3 to 52.4% duty over every sample
-- 10 to 90% edges at the gates rise in 41.9 to 59.1 ps and fall in 34.8 to 48.0 ps over every
-  sample
+- vdda carries 18.53 mA and vddlo 5.98 mA at tt with the LO at 745 MHz, and vddlo 10.94 mA at
+  1615 MHz
+- both LO phases stay within 48.2 to 51.6% duty at 745 MHz over every sample
+- 10 to 90% edges at the gates rise in 41.7 to 59.6 ps and fall in 34.8 to 47.8 ps over every
+  sample at 745 MHz
 - the RF fixture loses 0.61 dB into 200 ohm, which the IIP3 figure takes off the source power, and
-  0.98 to 1.06 dB into the IP's own input impedance (model bench)
+  0.98 to 1.06 dB into the IP's own input impedance (model bench), 1.18 to 1.23 dB in DCS1800
 - one switch measures 9.7 ohm at tt and 14.2 ohm at ss_hot (model bench), above the plan's 6 and
   10 ohm (signoff/pending, switch_on_resistance)
+- with en low, vddlo carries 5.9 uA of the 6.1 uA at tt and 21.6 of the 28.1 uA at ff_hot
 
 ### LO gate voltage
 
@@ -127,13 +150,13 @@ they take the overshoot from about 95 to 22 mV at tt, and cost 0.9 mA of vddlo c
 ### Crossings
 
 `make crossings` runs the whole circuit outside CI at eleven crossings of process, supply,
-temperature and passives, including both supply splits, on the extracted quad with lo_path on the
-same eight seeds. No crossing misses a row of the specification or comes within its guard. Three
-crossings with low resistors at 85 C fall under the project's 13.5 dBm IIP3 margin (+12.56 dBm at
-ff_hot_low_vdd), the rise at ss_hot_low reaches 60.3 ps, and the IF pair and bleed sources run short of
-headroom there; each is listed in signoff/pending. The thirty-sample skew run at ss_cold_low, the
-crossing with the largest worst sample, gave 6.23 ps (sigma 0.91 ps). doc/crossings.md holds every
-figure with its command.
+temperature and passives, including both supply splits, on the extracted quad, in both bands and
+with the power-down current and the wake-up. At commit da41257 no crossing misses a row of the
+specification or comes within its guard. Three crossings with low resistors at 85 C fall under the
+project's 13.5 dBm IIP3 margin (+12.44 dBm at ss_hot_low), the rise at ss_hot_low reaches 60.7 ps,
+and the IF pair and bleed sources run short of headroom there. Each is listed in signoff/pending.
+The power-down current stays at or under 21.2 uA and the wake-up within 0.003 dB at every crossing.
+doc/crossings.md holds every figure with its command.
 
 `make buffer` runs the IF buffer alone with its bias, fed two tones at 160 and 180 MHz of
 -12.5 dBm each from 100 ohm a side. No row uses this bench.
@@ -145,8 +168,9 @@ figure with its command.
 | vdda | supply | 1.62 to 1.98 V for bias, balun and IF buffer |
 | vddlo | supply | 1.62 to 1.98 V for the LO driver and the quad's last stage, independent of vdda |
 | vss | ground | common ground |
-| lo_in | input | LO, 0 dBm from 50 ohm, 720 to 745 MHz, AC-coupled inside |
-| rf_p, rf_n | input | RF from the external 1:2 balun, 200 ohm differential, DC 0 V |
+| en | input | enable, active high, CMOS levels of vdda; low puts the whole IP into power-down |
+| lo_in | input | LO, 0 dBm from 50 ohm, 720 to 745 MHz (GSM900) or 1540 to 1615 MHz (DCS1800), AC-coupled inside |
+| rf_p, rf_n | input | RF from the external 1:2 balun tuned to the band, 200 ohm differential, DC 0 V; 890 to 915 or 1710 to 1785 MHz |
 | if_p, if_n | output | 170 MHz IF into a 200 ohm differential SAW load |
 
 ## Building and checking
@@ -154,11 +178,13 @@ figure with its command.
 ```
 make          # netlists, layout and extraction, signoff on every configuration, the table
 make test     # pytest for the measurement code, then the same
-make crossings  # the crossings of the specification's ranges, outside CI (about 6 minutes on 8 cores)
+make crossings  # the crossings of the specification's ranges, both bands and the modes, outside CI
 make skew30   # thirty mismatch samples of lo_path at SKEW_CORNER (default ss_cold)
 make picture  # doc/sr_quad.png from the GDS that signoff extract writes
 make return_loss p1db linearity lo_gates  # receiver figures outside CI (doc/datasheet.md)
 make buffer   # the IF buffer alone at the four locked corners
+make function_dcs_edges return_loss_dcs  # DCS1800 band edges and LO return loss, outside CI
+make en_cycle power_down_split wake_leg_open  # power-down figures outside CI (doc/datasheet.md)
 make plots    # the datasheet's plots from the runs above and a whole signoff run
 ```
 

@@ -5,7 +5,9 @@ GSM900 base station. It takes 890 to 915 MHz to a 170 MHz IF with a low-side LO 
 Its four nfet_01v8 switches carry no DC current, and their gates are driven rail to rail by an
 on-chip LO chain from a 0 dBm sine, so the quad's linearity does not depend on LO power. The IF
 leaves through a source-degenerated differential pair into a 200 ohm SAW filter. Nothing is
-trimmed.
+trimmed. The same circuit serves DCS1800 (1710 to 1785 MHz, LO 1540 to 1615 MHz low-side, the same
+170 MHz IF) behind a 1:2 balun tuned to 1747.5 MHz, with no pin to select the band, and a pin en
+puts the whole IP into power-down.
 
 ```
  lo_in ─[sr_lo_balun]─ lo_bp/lo_bn ─[sr_lo_driver]─ lo_dp/lo_dn ─┐
@@ -26,11 +28,11 @@ trimmed.
 
 | Cell | View | Contents |
 |---|---|---|
-| sr_bias | schematic | beta multiplier, current-sensing start-up, lvt converter for the IF tail, replicas |
+| sr_bias | schematic | beta multiplier, current-sensing start-up, lvt converter for the IF tail, replicas, en buffer and power-down holds |
 | sr_lo_balun | schematic | 62 ohm shunt, common-gate and common-source devices, resistor loads |
-| sr_lo_driver | schematic | differential limiter, two tapered inverter chains, cross-coupled pairs, decoupling |
+| sr_lo_driver | schematic | differential limiter, two tapered inverter chains, cross-coupled pairs, decoupling, en level shifter into vddlo, power-down switches and clamps |
 | sr_quad | layout (layout/sr_quad.tcl), extracted | last LO inverter of each phase, neutralising finger capacitors, four ring switches, dummies |
-| sr_if_buffer | schematic | 300 ohm terminations, low-pass, MIM coupling, degenerated pair, loads with degenerated PMOS bleed |
+| sr_if_buffer | schematic | 300 ohm terminations, low-pass, MIM coupling, degenerated pair, loads with degenerated PMOS bleed, power-down holds |
 
 ![Drawn quad](sr_quad.png)
 
@@ -41,9 +43,29 @@ trimmed.
 | vdda | supply | 1.62 to 1.98 V for bias, balun and IF buffer |
 | vddlo | supply | 1.62 to 1.98 V for the LO driver and the quad's last stage, independent of vdda |
 | vss | ground | common ground (exposed pad) |
-| lo_in | input | LO, 0 dBm from 50 ohm, 720 to 745 MHz, AC-coupled inside |
-| rf_p, rf_n | input | RF from an external 1:2 balun, 200 ohm differential, DC 0 V |
+| en | input | enable, active high, CMOS levels of vdda; low puts the whole IP into power-down |
+| lo_in | input | LO, 0 dBm from 50 ohm, 720 to 745 MHz (GSM900) or 1540 to 1615 MHz (DCS1800), AC-coupled inside |
+| rf_p, rf_n | input | RF from an external 1:2 balun tuned to the band, 200 ohm differential, DC 0 V; 890 to 915 or 1710 to 1785 MHz |
 | if_p, if_n | output | 170 MHz IF into a 200 ohm differential SAW load |
+
+## Power-down
+
+With en low every block is held off and no static current path remains:
+- sr_bias holds its beta multiplier off (pg to vdda, ng and nbias to vss), holds the start-up sense
+  node so that the injection device stays off, and pulls the replicas' mirror to vdda. It buffers en
+  into enable and disable at vdda levels for the other blocks.
+- sr_lo_balun draws nothing once its gate biases fall with the bias; its outputs rest at vdda.
+- sr_lo_driver takes enable and disable into vddlo through a cross-coupled level shifter, so that
+  neither domain's buffer carries crowbar current when vdda and vddlo sit 0.36 V apart either way.
+  Its limiter's mirror and tail are held off, the trip replica is cut by a series switch, each
+  slicer bias resistor is opened by a series switch, and the slicer inputs are clamped to opposite
+  rails, so that the two chains rest in complementary states (lo_dp high, lo_dn low), which the
+  cross-coupled pairs accept. Dummy clamps give each slice node the same drains.
+- sr_quad carries no current, since the IF buffer and the balun are off.
+- sr_if_buffer holds its tail mirror and bleed bias off; its outputs rest at vdda through the loads.
+
+When en rises the bias starts from its held zero state through the start-up leg; the wake-up row
+judges the conversion gain 0.5 us after en rises against the settled circuit's.
 
 ## Operating conditions
 
@@ -53,8 +75,13 @@ trimmed.
 | Temperature | -40 to 85 C | |
 | RF | 890 to 915 MHz | through a tuned 1:2 balun of Q 20 from 50 ohm |
 | LO | 720 to 745 MHz, 0 dBm from 50 ohm | -3 and +3 dBm run at ss_cold and ff_hot (doc/crossings.md) |
+| RF, DCS1800 | 1710 to 1785 MHz | through a tuned 1:2 balun of Q 20 at 1747.5 MHz |
+| LO, DCS1800 | 1540 to 1615 MHz, 0 dBm from 50 ohm | |
+| en | CMOS levels of vdda, active high | driven through 100 ohm with a real edge in every bench |
 | IF | 170 MHz into 200 ohm differential | |
-| Supply current | 24.1 mA at tt (vdda 18.5, vddlo 5.5 mA) | 16.4 to 34.0 mA over the corners and samples |
+| Supply current, GSM900 | 24.5 mA at tt (vdda 18.5, vddlo 6.0 mA) | 17.1 to 35.8 mA over the corners and samples |
+| Supply current, DCS1800 | 29.5 mA at tt with the LO at 1615 MHz (vdda 18.5, vddlo 10.9 mA) | 21.3 to 41.7 mA over the corners and samples |
+| Supply current, power-down | 6.1 uA at tt | 5.4 to 28.1 uA over the corners |
 
 The quad's channels sit at 0 V, so an on-switch sees its whole gate voltage, and the gates sit at
 vddlo for half of each cycle. With vddlo at 1.98 V (ff_hot) they settle at 1.977 V and peak at
@@ -68,15 +95,13 @@ corners (the lo_overshoot row).
 
 ## Performance
 
-The figures come from `.ci/run` on a clean clone of commit fff6460 (9 min 32 s on 8 cores,
-33.5 CPU-minutes), which ran `signoff run` on signoff/spruce_ring.toml and signoff/sr_quad.toml.
-Its spec/values.csv of spruce_ring equals that of the same run at commit db0fb09, whose circuit is
-the same; between the two, the quad-alone bench took the new buffer's input network as its load.
-Every whole-circuit figure simulates sr_quad from its layout (Magic's capacitance-only extraction,
-fingers joined) with the other four blocks as schematics. signoff labels these figures "on the
-schematic", because four of the five blocks are not drawn, and this sheet calls them "extracted
-quad". The model's figures come from the command bench `model` in the same run, which fits
-spruce/model.py to block runs of the same netlists at each corner.
+The figures come from `signoff run` of signoff/spruce_ring.toml and signoff/sr_quad.toml at commit
+da41257 on this machine (8 cores). Every whole-circuit figure simulates sr_quad from its layout
+(Magic's capacitance-only extraction, fingers joined) with the other four blocks as schematics.
+signoff labels these figures "on the schematic", because four of the five blocks are not drawn, and
+this sheet calls them "extracted quad". The model's figures come from the command benches `model`
+and `model_dcs` in the same run, which fit spruce/model.py to block runs of the same netlists at
+each corner.
 
 | Corner | Process | vdda = vddlo | Temperature | Passives |
 |---|---|---|---|---|
@@ -86,48 +111,92 @@ spruce/model.py to block runs of the same netlists at each corner.
 | ff_hot | ff | 1.98 V | 85 C | low |
 | sf_cold | sf | 1.62 V | -40 C | high (a crossing kept as a corner) |
 
+### GSM900
+
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | Source |
 |---|---|---|---|---|---|---|---|
-| Input IP3 (two_tone), dBm | at least +10 | +15.05 | +14.68 | +13.90 | +14.31 | +14.84 | extracted quad |
-| Input IP3, stretch, dBm | at least +15 at tt | +15.05 | | | | | extracted quad |
-| Transducer gain (two_tone), dB | at least -5 | -1.93 | -2.64 | -3.24 | -1.28 | -2.62 | extracted quad |
-| Conversion gain, 890 to 915 MHz (function), dB | at least -5 | -1.68 to -1.67 | -2.33 to -2.32 | -2.92 to -2.92 | -1.05 | -2.32 to -2.31 | extracted quad |
-| LO-to-IF isolation, worst of 8 samples (lo_path), dB | at least 35 | 78.6 | 78.5 | 80.1 | 76.2 | | extracted quad |
-| LO skew at the quad gates, worst of 8 samples (lo_path), ps | at most 15 | 1.08 | 1.90 | 2.53 | 2.30 | | extracted quad |
-| Supply current (lo_path), mA | at most 30 at tt | 24.06 | | | | | extracted quad |
-| Start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 1.0000 | 1.0000 to 1.0004 | 0.9999 | 0.9999 to 1.0001 | 1.0000 to 1.0002 | extracted quad |
+| Input IP3 (two_tone), dBm | at least +10 | +15.04 | +14.57 | +13.66 | +14.07 | +14.76 | extracted quad |
+| Input IP3, stretch, dBm | at least +15 at tt | +15.04 | | | | | extracted quad |
+| Transducer gain (two_tone), dB | at least -5 | -1.93 | -2.64 | -3.25 | -1.29 | -2.62 | extracted quad |
+| Conversion gain, 890 to 915 MHz (function), dB | at least -5 | -1.68 to -1.67 | -2.34 to -2.33 | -2.93 to -2.92 | -1.05 | -2.32 to -2.31 | extracted quad |
+| LO-to-IF isolation, worst of 8 samples (lo_path), dB | at least 35 | 77.9 | 77.5 | 79.4 | 75.8 | | extracted quad |
+| LO skew at the quad gates, worst of 8 samples (lo_path), ps | at most 15 | 1.59 | 1.69 | 3.45 | 3.10 | | extracted quad |
+| Supply current (lo_path), mA | at most 30 at tt | 24.52 | | | | | extracted quad |
+| Start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 1.0000 to 1.0001 | 1.0000 to 1.0001 | 0.9999 to 1.0000 | 0.9999 to 1.0000 | 1.0000 to 1.0003 | extracted quad |
 | Start-up leg current (startup), % | at most 1 | under 1e-5 | under 1e-5 | under 1e-5 | 3.8e-6 | under 1e-5 | extracted quad |
-| Bias loop gain margin (bias_loop), dB | at least 2 | 4.66 | 4.99 | 4.55 | 4.31 | 5.02 | extracted quad |
-| Model against transistor conversion gain (model), dB | at most 0.5 at tt | 0.010 | 0.009 | 0.019 | 0.010 | 0.011 | model and extracted quad |
-| GSM intermodulation margin (model), dB | at least 8.4 | 19.0 | 17.4 | 15.7 | 18.3 | 17.6 | model |
-| IIP3 margin (two_tone), dBm, project's own | at least +13.5 | +15.05 | +14.68 | +13.90 | +14.31 | +14.84 | extracted quad |
-| Gain margin (two_tone), dB, project's own | at least -4.5 | -1.93 | -2.64 | -3.24 | -1.28 | -2.62 | extracted quad |
-| Supply current, nominal and worst of 8 samples (lo_path), mA, project's own | at most 26.5 and 27.5 at tt | 24.06 and 24.79 | | | | | extracted quad |
-| Gate overshoot above its settled level (lo_path), mV, project's own | at most 30 | 21.6 | 25.1 | 17.2 | 28.3 | 24.4 | extracted quad |
-| Rise of lo_p and lo_n, 10 to 90% (lo_path), ps, project's own | at most 60 | 46.1 | 56.2 | 58.9 | 42.4 | 55.4 | extracted quad |
+| Bias loop gain margin (bias_loop), dB | at least 2 | 4.66 | 4.99 | 4.55 | 4.32 | 5.02 | extracted quad |
+| Model against transistor conversion gain (model), dB | at most 0.5 at tt | 0.010 | 0.012 | 0.019 | 0.011 | 0.012 | model and extracted quad |
+| GSM intermodulation margin (model), dB | at least 8.4 | 19.0 | 17.2 | 15.7 | 18.3 | 17.6 | model |
+| IIP3 margin (two_tone), dBm, project's own | at least +13.5 | +15.04 | +14.57 | +13.66 | +14.07 | +14.76 | extracted quad |
+| Gain margin (two_tone), dB, project's own | at least -4.5 | -1.93 | -2.64 | -3.25 | -1.29 | -2.62 | extracted quad |
+| Supply current, nominal and worst of 8 samples (lo_path), mA, project's own | at most 26.5 and 27.5 at tt | 24.52 and 26.24 | | | | | extracted quad |
+| Gate overshoot above its settled level (lo_path), mV, project's own | at most 30 | 21.2 | 25.0 | 17.5 | 28.0 | 25.8 | extracted quad |
+| Rise of lo_p and lo_n, 10 to 90% (lo_path), ps, project's own | at most 60 | 46.3 | 56.3 | 59.3 | 42.6 | 55.2 | extracted quad |
 | Noise figure estimate (model), dB, project's own | at most 13 | 13.9 | 13.3 | 15.2 | 14.3 | 13.3 | model, open |
 | Quad alone, IIP3 (sr_quad.toml, quad), dBm | at least +20 | +24.01 | | +20.69 | +25.33 | | extracted quad (Magic's netlist) |
 
-Every row of the specification is met. The noise figure row misses at every corner and stays open
-in signoff/pending with its best figure. The skew and isolation rows run eight fixed-seed mismatch
-samples at the four locked corners and do not run at sf_cold. The model row binds at tt only and is
-printed at every corner. The rows marked as the project's own are in signoff/spruce_ring.toml. The
-lo_path rows of the project run without mismatch. sr_quad passes DRC in both of the kit's decks and
-LVS.
+### DCS1800
+
+Every row here is the project's own (signoff/spruce_ring.toml). The fixture is the GSM one retuned
+to 1747.5 MHz (Q 20, 1:2), the two tones sit at 1750 and 1770 MHz with the LO at 1590 MHz, and
+lo_path_dcs runs the LO at 1615 MHz, the top of the band, where the LO path is hardest pressed.
+
+| Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | Source |
+|---|---|---|---|---|---|---|---|
+| Input IP3 (two_tone_dcs), dBm | at least +10 | +15.88 | +14.43 | +14.27 | +14.66 | +15.05 | extracted quad |
+| Transducer gain (two_tone_dcs), dB | at least -5 | -1.88 | -2.56 | -3.20 | -1.29 | -2.53 | extracted quad |
+| Conversion gain at 1747.5 MHz (function_dcs), dB | at least -5 | -1.65 | -2.26 | -2.89 | -1.09 | -2.25 | extracted quad |
+| LO skew at 1615 MHz, worst of 8 samples (lo_path_dcs), ps | at most 6.9 | 0.96 nominal | 3.80 | | 1.24 | | extracted quad |
+| LO-to-IF isolation at 1615 MHz, worst of 8 samples (lo_path_dcs), dB | at least 35 | | 77.6 | | 74.7 | | extracted quad |
+| Supply current at 1615 MHz (lo_path_dcs), mA | at most 33 at tt | 29.47 | | | | | extracted quad |
+| Model against transistor conversion gain (model_dcs), dB | at most 0.5 at tt | 0.016 | 0.001 | 0.018 | 0.021 | 0.009 | model and extracted quad |
+| DCS1800 intermodulation margin (model_dcs), dB | at least 8.7 | 19.1 | 17.7 | 15.6 | 18.4 | 17.5 | model |
+
+At 1615 MHz and tt the supply current splits into 18.53 mA on vdda and 10.94 mA on vddlo. Over the
+eight samples the LO phases keep 44.3 to 55.6% duty at 1615 MHz. At ss_cold the two-tone products
+are lopsided (-65.7 dBm low against -62.6 dBm high), while the other corners stay within 0.5 dB.
+
+### Power-down and wake-up
+
+| Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | Source |
+|---|---|---|---|---|---|---|---|
+| Supply current with en low and the LO running (power_down), uA | at most 10 at tt, 100 at every corner | 6.07 | 5.40 | 5.58 | 28.06 | 5.48 | extracted quad |
+| of which vddlo, uA | | 5.93 | 5.40 | 5.16 | 21.56 | 5.41 | extracted quad |
+| Gain 0.5 us after en rises, against the settled run (wake_up), dB | at most 0.5 | 0.0003 | 0.0008 | 0.0007 | 0.0002 | 0.0006 | extracted quad |
+| Wake-up time (wake_up), ns | | 175 | 250 | 225 | 125 | 250 | extracted quad |
+
+The power-down current is the mean over 10 to 60 ns of a transient that starts from the .op with en
+low and the LO running. The wake-up deck runs once from the .op with en high (the settled reference)
+and once with en rising at 20 ns from power-down, both with the LO and a -20 dBm RF tone. The
+wake-up time is the start of the first 50 ns window after en rises from which every later window's
+gain lies within 0.5 dB of the reference. Most of the power-down current at ff_hot is leakage of the
+driver's wide devices on vddlo.
+
+![Wake-up at every corner](wake_up.png)
+
+### Figures without a row
 
 The same run printed these figures, which no row holds:
 
 | Figure (bench) | Range over the corners and samples | Note |
 |---|---|---|
-| Duty of each LO phase at the gates (lo_path) | 47.3 to 52.4% | |
-| 10 to 90% rise at lo_p and lo_n over the samples (lo_path) | 41.9 to 59.1 ps | the rows hold the nominal runs |
-| 10 to 90% fall (lo_path) | 34.8 to 48.0 ps | |
-| Gate overshoot over the samples (lo_path) | 17.0 to 29.1 mV | the row holds the nominal runs |
+| Duty of each LO phase at the gates, 745 MHz (lo_path) | 48.2 to 51.6% | |
+| 10 to 90% rise at lo_p and lo_n over the samples (lo_path) | 41.7 to 59.6 ps | the rows hold the nominal runs |
+| 10 to 90% fall (lo_path) | 34.8 to 47.8 ps | |
+| Gate overshoot over the samples (lo_path) | 17.3 to 28.5 mV | the row holds the nominal runs |
 | Gate voltage at lo_p and lo_n (lo_path) | -0.03 to 2.01 V | see Operating conditions |
 | Switch gate to lower channel terminal, two-tone window (two_tone) | 1.84 to 2.18 V | see Operating conditions |
-| Supply current (lo_path) | 22.5 to 24.8 mA at tt, 16.4 to 34.0 mA over the corners | vddlo 4.1 to 8.0 mA of it |
+| Supply current (lo_path) | 23.4 to 26.2 mA at tt, 17.1 to 35.8 mA over the corners | vddlo 4.3 to 8.9 mA of it |
+| Gate overshoot at 1615 MHz (lo_path_dcs) | 24.7 to 40.3 mV | no row at 1615 MHz |
 | RF fixture loss into 200 ohm (two_tone) | 0.61 dB | the IIP3 row takes it off the source power |
-| Least Vds - Vdsat of the IF pair, its tail and the bleed sources over the two-tone window (two_tone) | pair 0.21 V (ff_hot), tail 0.135 V (ss_cold), bleed 0.042 V (ff_hot) | signoff/pending lists the tail |
+
+Every row of the specification is met. The noise figure row misses at every corner and stays open
+in signoff/pending with its best figure. The skew and isolation rows run eight fixed-seed mismatch
+samples at the four locked corners (at ss_cold and ff_hot in DCS1800) and do not run at sf_cold. The
+model rows bind at tt only and are printed at every corner. The lo_path rows of the project run
+without mismatch. sr_quad passes DRC in both of the kit's decks and LVS. The stretch IIP3 at tt holds
+by 0.04 dB, and the two-tone reading there falls on one of two start states of the LO chains, the
+other reading +14.69 dBm (doc/failures.md, signoff/pending).
 
 ## Planted faults
 
@@ -137,12 +206,13 @@ The same run printed these figures, which no row holds:
 | start_sense_on_vss | the start-up sense device's gate labelled vss, holding the leg on | startup_release at every corner |
 | if_tail_digit_dropped | the IF tail mirror typed 65 for 650 | gsm_margin at every corner (model) and, as a second entry, iip3 |
 | quad_half_wrong_if | one half of a switch wired to the other IF net in layout/sr_quad.tcl | lvs of signoff/sr_quad.toml |
+| slice_clamp_to_vddlo | the source of the power-down clamp on slice_p labelled vddlo, copied from the PMOS clamp beside it | power_down_current_tt (10.4 mA with en low at tt, nothing changes with en high) |
 | start_leg_open | the start-up injection device's drain left open | not caught: the core starts without its leg at every corner and ramp (a listed miss in signoff/pending) |
 
-In the CI run of commit fff6460 the tail fault gave GSM margins of -15.0 to -10.7 dB on the model
-and IIP3 of -1.4 to +1.1 dBm on the transistors over the five corners, and the model's own IIP3
-followed the faulted circuit (-1.8 to +0.6 dBm). The joined inputs gave -257 to -245 dB of gain, and
-the held start-up leg 41 to 63% of the core current with ratios of 0.77 to 0.99.
+In the signoff run of commit da41257 the tail fault gave GSM margins of -15.0 to -10.7 dB on the
+model and IIP3 of -1.4 to +1.1 dBm on the transistors over the five corners, and the model's own IIP3
+followed the faulted circuit (-1.9 to +0.6 dBm). The joined inputs gave -254 to -239 dB of gain, and
+the held start-up leg 36 to 53% of the core current with ratios of 0.80 to 0.99.
 
 ## Behavioural model
 
@@ -161,16 +231,17 @@ from the same whole-circuit run.
 |---|---|---|---|---|---|
 | Model conversion gain at 902.5 MHz, dB | -1.66 | -2.32 | -2.90 | -1.04 | -2.31 |
 | Transistor conversion gain, -20 dBm, dB | -1.67 | -2.33 | -2.92 | -1.05 | -2.32 |
-| Model IIP3 at -10 dBm a tone, dBm | +14.85 | +14.31 | +13.46 | +13.93 | +14.42 |
-| Transistor IIP3, two_tone bench (30 to 80 ns), dBm | +15.05 | +14.68 | +13.90 | +14.31 | +14.84 |
-| Transistor IIP3, the same circuit read over 80 to 130 ns, dBm | +15.47 | +14.89 | | | |
-| Quad's own IIP3 at the terminals (model fit), dBm | +23.7 | +20.9 | +19.7 | +23.8 | +22.1 |
+| Model IIP3 at -10 dBm a tone, dBm | +14.86 | +14.23 | +13.48 | +13.90 | +14.40 |
+| Transistor IIP3, two_tone bench (30 to 80 ns), dBm | +15.04 | +14.57 | +13.66 | +14.07 | +14.76 |
+| Transistor IIP3 read over 80 to 130 ns, circuit of commit db0fb09, dBm | +15.47 | +14.89 | | | |
+| Quad's own IIP3 at the terminals (model fit), dBm | +23.8 | +20.6 | +19.8 | +24.0 | +22.0 |
 | Fixture loss into the IP's input impedance, dB | 1.04 | 1.02 | 0.98 | 1.06 | 1.01 |
 | Switch on-resistance, ohm | 9.7 | 9.6 | 14.2 | 9.6 | 8.4 |
 
 The settled row comes from `make linearity` (the two-tone deck run to 130 ns, at tt and ss_cold
-only). The model's IIP3 lies 0.2 to 0.44 dB below the two-tone bench at every corner and about
-0.6 dB below the settled figure. The bench's 30 ns of settling, which the specification fixes,
+only) on the circuit of commit db0fb09, before the power-down devices and the driver's 1615 MHz
+changes, and was not run again. The model's IIP3 lies 0.17 to 0.36 dB below the two-tone bench at
+every corner. The bench's 30 ns of settling, which the specification fixes,
 leaves a slow transient of the buffer's gate bias in the IM3 bins, so the locked figure reads 0.2 to
 0.4 dB below the settled circuit at -10 dBm and 2.2 to 2.5 dB below it at -20 dBm. The buffer's fit
 is read after 80 ns for the same reason (doc/failures.md). The model is flat over the band: it uses
@@ -189,7 +260,7 @@ out, so that the product stands alone.
 | Corner | Worst product at the antenna | Margin to -113 dBm |
 |---|---|---|
 | tt | -132.0 dBm | 19.0 dB |
-| ss_cold | -130.4 dBm | 17.4 dB |
+| ss_cold | -130.2 dBm | 17.2 dB |
 | ss_hot | -128.7 dBm | 15.7 dB |
 | ff_hot | -131.3 dBm | 18.3 dB |
 | sf_cold | -130.6 dBm | 17.6 dB |
@@ -200,6 +271,29 @@ gives in the same test. For two CW interferers of power P at the terminals the p
 of the product outside the channel, which adds 0.18 dB. The 300 ohm terminations raised the
 fixture's loss into the IP, and with the largest loss of the run, 1.061 dB at ff_hot,
 spruce.model.gsm_margin_limit gives 8.30 dB, so the row asks 8.4 dB. Each dB of IIP3 moves the margin by 2 dB.
+
+## DCS1800 intermodulation test
+
+model_dcs runs the same test with the DCS1800 channel plan: the wanted channel at 1710.2, 1747.4 and
+1784.8 MHz, the CW interferer 800 kHz and the GMSK interferer 1600 kHz above it, behind the same
+15 dB LNA and with the same -113 dBm reference (3GPP TS 45.005, Radio transmission and reception,
+Section 6.2 gives -104 dBm for the DCS 1800 BTS sensitivity). The interferers still stand at the
+GSM 900 level of -43 dBm, because the DCS 1800 BTS entry of Section 5.3 could not be read here. The
+paper Silicon chips for GSM base station receivers (Table III) gives -49 dBm for a normal DCS 1800
+BTS, so the products at -43 dBm stand 18 dB above those at that level (signoff/pending,
+dcs_intermodulation_level).
+
+| Corner | Worst product at the antenna | Margin to -113 dBm | Model IIP3 at 1750 and 1770 MHz | Fixture loss into the IP |
+|---|---|---|---|---|
+| tt | -132.1 dBm | 19.1 dB | +14.82 dBm | 1.21 dB |
+| ss_cold | -130.7 dBm | 17.7 dB | +14.32 dBm | 1.23 dB |
+| ss_hot | -128.6 dBm | 15.6 dB | +13.29 dBm | 1.19 dB |
+| ff_hot | -131.4 dBm | 18.4 dB | +14.05 dBm | 1.20 dB |
+| sf_cold | -130.5 dBm | 17.5 dB | +14.27 dBm | 1.18 dB |
+
+The row's limit follows as for GSM900. With the largest loss of the run, 1.227 dB at ss_cold, the
+margin that +10 dBm at the terminals gives is 6 + 2 L + 0.18 = 8.63 dB, so the row asks 8.7 dB. The
+noise figure estimate in DCS1800 is 13.1 to 15.2 dB over the corners (model_dcs), with no row.
 
 ## Noise figure estimate
 
@@ -215,19 +309,19 @@ printed by the model bench as each source's share of the output noise.
 |---|---|---|---|---|---|
 | Source, RF band | 4.6 | 5.2 | 3.5 | 4.4 | 5.3 |
 | Source, image band | 7.1 | 8.0 | 5.4 | 6.7 | 8.0 |
-| Source, bands about 3 f_LO | 0.7 | 0.8 | 0.7 | 0.5 | 0.7 |
+| Source, bands about 3 f_LO | 0.7 | 0.7 | 0.5 | 0.7 | 0.8 |
 | Switch on-resistance | 1.3 | 1.1 | 1.7 | 1.4 | 1.0 |
 | Buffer: 300 ohm terminations | 6.6 | 5.2 | 5.2 | 8.2 | 5.2 |
 | Buffer: low-pass series resistors | 15.4 | 14.3 | 14.4 | 16.1 | 14.5 |
 | Buffer: gate bias resistors | 2.7 | 2.1 | 2.0 | 3.6 | 2.1 |
 | Buffer: bleed sources and their degeneration | 22.7 | 23.2 | 24.3 | 21.9 | 23.2 |
 | Buffer: loads | 3.7 | 3.9 | 4.2 | 3.5 | 3.9 |
-| Buffer: pair and its degeneration | 35.1 | 36.2 | 38.8 | 33.6 | 36.2 |
+| Buffer: pair and its degeneration | 35.1 | 36.2 | 38.8 | 33.5 | 36.2 |
 | Noise figure estimate, dB | 13.9 | 13.3 | 15.2 | 14.3 | 13.3 |
 
 The tail, its mirrors and sr_bias add nothing at the output, because their noise is common to both
 sides, and the balun's noise reaches the IF through the LO leakage alone (under 1e-6 %). The buffer
-still makes 81 to 85% of the output noise. The pair with its 29 ohm of degeneration is the largest
+still makes 85 to 89% of the output noise. The pair with its 29 ohm of degeneration is the largest
 part; it was chosen for the intercept at 15 mA (gm R_S about 2.6), and less degeneration would cost
 IIP3 at ss_hot, where the margin row has 0.4 dB left. The fixture passes the image band better than
 the RF (1.05 against 0.85 at tt), so the folded image adds more than the wanted band. The project's
@@ -255,9 +349,26 @@ commutation shows to the RF port, which sets the input impedance's real part nea
 return loss near 13 dB. `make linearity` runs the
 two-tone bench at -20, -15 and -10 dBm at tt and ss_cold, to 130 ns, for the plot below.
 
+### DCS1800 band edges and return loss
+
+`make function_dcs_edges` and `make return_loss_dcs` ran on the circuit of commit da41257, without
+mismatch, with the fixture centred at 1747.5 MHz. The LO return loss at lo_in comes from the LO at
+1540, 1577.5 and 1615 MHz at 0 dBm, and the RF return loss and input impedance from the same runs.
+
+| Corner | Conversion gain at 1710 and 1785 MHz | LO return loss, 1540 to 1615 MHz | RF return loss at the fixture's 50 ohm input |
+|---|---|---|---|
+| tt | -1.63 and -1.68 dB | 27.3 to 27.9 dB | 15.4 to 15.8 dB |
+| ss_cold | -2.23 and -2.29 dB | 24.7 to 24.9 dB | 18.3 to 18.8 dB |
+| ss_hot | -2.86 and -2.92 dB | 18.9 dB | 19.6 to 20.2 dB |
+| ff_hot | -1.06 and -1.12 dB | 24.3 to 24.8 dB | 13.5 to 13.9 dB |
+| sf_cold | -2.22 and -2.27 dB | 25.4 to 25.6 dB | 17.0 to 17.5 dB |
+
 ## Plots
 
 doc/plots.py generates these from signoff's spec/values.csv and the run folders (`make plots`).
+gain_band.png and wake_up.png come from the signoff run at commit da41257. linearity.png,
+lo_gates.png and p1db.png come from the make targets on the circuit of commit db0fb09, before the
+power-down devices and the driver's changes for 1615 MHz, and were not made again.
 
 - doc/gain_band.png: conversion gain at 890, 902.5 and 915 MHz at every corner (function rows).
 - doc/linearity.png: fundamental and IM3 at the IF load against the source power a tone; points
@@ -265,6 +376,8 @@ doc/plots.py generates these from signoff's spec/values.csv and the run folders 
 - doc/lo_gates.png: lo_p and lo_n over three LO cycles at tt and ss_cold (`make lo_gates`, no
   mismatch).
 - doc/p1db.png: gain against source power at every corner (`make p1db`).
+- doc/wake_up.png: IF output and supply current as the IP wakes at tt, ss_cold and ff_hot (the
+  wake_up runs of the signoff run at commit da41257).
 - doc/sr_quad.png: the drawn quad (`make picture`).
 
 ![Conversion gain across the band](gain_band.png)
@@ -272,17 +385,35 @@ doc/plots.py generates these from signoff's spec/values.csv and the run folders 
 ![LO at the quad gates](lo_gates.png)
 ![Compression](p1db.png)
 
+## Power-down figures outside CI
+
+These run from make targets at the five corners of the table above and gate nothing. They ran on
+the circuit of commit da41257.
+
+- `make en_cycle` takes en low, high, low and high again (rising at 20 and 820 ns) with the LO and an
+  RF tone running. The second wake-up reaches the first one's gain within 0.0004 dB, its supply
+  current within 0.007% and the same nbias and vcm_if to 0.2 mV at every corner, so no cycle leaves
+  the bias at zero.
+- `make power_down_split` runs the power-down current where vdda and vddlo sit 0.36 V apart. It reads
+  5.49 uA at split_a_high (vdda 1.98 V, vddlo 1.62 V) and 7.16 uA at split_lo_high (vdda 1.62 V,
+  vddlo 1.98 V).
+- `make wake_leg_open` runs the wake-up on a copy with the start-up injection device's drain left
+  open (tests/faults/start_leg_open.patch). The bias never wakes at tt, ss_cold, ss_hot and sf_cold
+  (0.05 to 0.97 mA of supply current and -89 to -112 dB of gain 0.5 us after en rises), and wakes by
+  leakage at ff_hot, in 225 ns. A supply ramp starts the core without its leg, but the held zero
+  state does not, so the planted fault start_leg_open is now judged by the wake_up row.
+
 ## Crossings and design review
 
 The crossings of the specification's ranges (eleven of them, both supply splits included) run
-outside CI by `make crossings`, on the circuit of commit db0fb09. No crossing misses a row of the
-specification or comes within 0.5 dB, 1 ps or 0.005 of one. Against the project's own rows, the IIP3
-falls to +12.56 to +12.99 dBm at the three crossings with low resistors at 85 C (ff_hot_low_vdd,
-ss_hot_low, split_lo_high), the rise of lo_p reaches 60.3 ps at ss_hot_low, and with the LO at
-+3 dBm the gate overshoot reaches 34.2 mV at ff_hot; each is listed in signoff/pending. The
-thirty-sample skew run at ss_cold_low, the crossing with the largest worst sample, gave 6.23 ps.
-doc/crossings.md holds every figure with its command, and doc/design_review.rst keeps the faults
-found in the plan with the test or run that covers each.
+outside CI by `make crossings`, on the circuit of commit da41257, in both bands and with the
+power-down current and the wake-up. No crossing misses a row of the specification or comes within
+0.5 dB, 1 ps or 0.005 of one. Against the project's own rows, the IIP3 falls to +12.44 to +13.00 dBm
+at the three crossings with low resistors at 85 C (ss_hot_low, ff_hot_low_vdd, split_lo_high), the
+rise of lo_p reaches 60.7 ps at ss_hot_low, and with the LO at +3 dBm the gate overshoot reaches
+36.7 mV at ff_hot. Each is listed in signoff/pending. In DCS1800 the least IIP3 is +13.25 dBm and
+the worst skew sample 5.70 ps (ss_hot_low). doc/crossings.md holds every figure with its command, and
+doc/design_review.rst keeps the faults found in the plan with the test or run that covers each.
 
 ## Not covered
 
@@ -300,8 +431,13 @@ found in the plan with the test or run that covers each.
   0 dBm only.
 - The two-tone bench's 30 ns of settling reads the IIP3 conservatively, by 0.2 to 0.4 dB at -10 dBm
   and by 2.2 to 2.5 dB at -20 dBm a tone (`make linearity`, tt and ss_cold).
+- The DCS1800 intermodulation test takes its interferers at the GSM 900 level, because Section 5.3
+  of 3GPP TS 45.005 could not be read here.
+- The wake-up and power-down benches run without mismatch. No bench separates the level shifter's
+  current with en high at the split-supply crossings.
 - Open in signoff/pending, with their figures: the noise figure estimate above 13 dB, the rise at
   ss_hot_low, the gate overshoot with the LO at +3 dBm, the IIP3 margin and the IF pair's, tail's and
   bleed sources' headroom at the low-resistor crossings, the switches' on-resistance above the
-  plan's budget, and the start-up fault that no row catches.
-- No ESD, power-down or DCS1800 mode.
+  plan's budget, the DCS 1800 interferer level, and the two start states of the two-tone reading
+  at tt.
+- No ESD protection.

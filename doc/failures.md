@@ -283,6 +283,12 @@ sf_cold at 10 ns and 10 us, so spec:startup_release fails at every corner. A leg
 ng (the neighbouring label) was tried first and failed nothing, because the core overpowers the
 1 um injection device and then turns it off.
 
+With power-down built, the bias wakes from a held zero state (pg at vdda, ng at vss) rather than from
+a supply ramp. `make wake_leg_open` at commit da41257 ran the wake-up on a copy with the leg open,
+and the core stayed off at tt, ss_cold, ss_hot and sf_cold (0.05 to 0.97 mA of supply 0.5 us after en
+rose) and woke by leakage at ff_hot. The fault entry now names spec:wake_up instead of spec:startup,
+and its line left signoff/pending.
+
 ## Model fitted to a quad driven past its cubic range
 
 The model bench first drove the quad with two tones of 0 dBm each from 200 ohm. The quad's IM3
@@ -493,3 +499,58 @@ terminations, the 250 ohm and 1.5 pF low-pass, 2 kohm gate bias and a 0.3 pF pai
 read +20.09 dBm at ss_hot. Fix: the copy takes the 300 ohm terminations, the 58 ohm and 4 pF low-pass,
 10 kohm gate bias and a 0.58 pF pair from the pair's .op at tt. `signoff sim signoff/sr_quad.toml
 quad --corner tt,ss_hot,ff_hot` then gave +24.01, +20.69 and +25.33 dBm.
+
+## Power-down: bias-resistor switches of W 1 moved the slicer bias
+
+The first power-down devices in sr_lo_driver opened each slicer bias resistor from the trip replica
+with an NMOS switch of W 1 at its replica end. The lo_path runs at 745 MHz then gave 18.3 ps of skew
+nominal at ss_hot (2.15 ps without the switches) and a 66 ps rise at lo_p. Cause: with its gate at
+vddlo and its channel near 0.8 V, a switch of W 1 is some tens of kohm, so a good part of the slice
+swing reaches its far end, modulates its resistance and rectifies into a DC shift of both slices'
+bias. Scratch copies of the run folder at ss_hot, `--samples 0`, with the switches shorted, at W 5,
+W 10 and W 20: 2.04, 4.23, 2.47 and 2.15 ps, and 59.0, 60.0, 59.2 and 59.1 ps rise. Fix: W 20 in four
+fingers. Their drains' capacitance also holds the far end of each resistor still. The clamps and
+the replica's switch alone cost 0.1 ps.
+
+## LO duty at 1615 MHz at ss_cold
+
+With the driver as it was for GSM900, lo_path_dcs at ss_cold without mismatch gave duty of 40.6
+and 61.5% at the gates and 10.3 ps of skew (41.4 and 60.7%, 9.9 ps before the power-down devices).
+A scratch deck that saved every node of the driver showed the limiter's outputs at 0.38 to 0.41 V of
+fundamental with 20 to 24% of second harmonic, the slice nodes at 0.34 to 0.37 V, and the first
+inverters not reaching the rail (chain_n1 peaked at 1.39 V of 1.62 V), so each chain's duty moved by
+8 to 9% by its second stage. Cause: the limiter's 960 ohm loads against its drains, the coupling
+capacitors and the slicers' gates put its pole near 0.5 GHz, well under 1615 MHz. Tries in scratch
+copies of the netlist, lo_path_dcs at ss_cold nominal:
+- without the first cross-coupled pair: 9.1 ps, duty 44.6/53.2%
+- loads L 2 at 1 mA: the phases no longer complementary (the post refuses the record)
+- tail 1.25 mA, loads L 2.5: 2.21 ps, 45.9/54.6%
+- tail 1.5 mA, loads L 2.5: 0.95 ps, 47.4/52.8%
+- tail 2 mA, loads L 1.5: 0.61 ps, 48.2/51.8%, 0.6 mA more
+- tail 1.5 mA, loads L 2: 0.43 ps, 46.9/53.1%, 0.36 mA more at ss_cold
+Kept: tail 1.5 mA (MT W 150 in 30 fingers) with loads L 2, the same swing at 1.5 times the
+bandwidth. `signoff sim signoff/spruce_ring.toml lo_path_dcs --corner ss_cold,ff_hot,tt` then gave
+3.89 ps in the worst of eight samples (ss_cold, against 6.9 ps), 29.47 mA at tt, and lo_path at
+745 MHz at the five corners kept every row (rise 59.4 ps at ss_hot against 60, skew 3.54 ps in the
+worst sample). An earlier try that also put lvt devices in the replica and the first inverters lost
+GSM900 rows (15.3 ps skew nominal at ss_cold, 64 ps rise at ss_hot) and was dropped.
+
+The whole signoff run of that circuit then read the stretch IIP3 at tt as +14.69 dBm (+15.05 before).
+Tail 1.25 mA with loads L 2.5 read +15.05 dBm but 9.25 ps at ss_cold in the worst of eight samples
+(sample 5, 2.21 ps nominal), so the kept circuit stayed at 1.5 mA and L 2.
+
+## Two start states of the two-tone reading at tt
+
+The two-tone figure at tt falls on one of two values and nothing between: over scratch copies of the
+tt run folder that changed the trip replica's N width (4.4, 4.5, 4.55, 4.6, 4.65, 4.8, 4.9 um), the
+limiter (1 to 1.5 mA, loads L 2 to 3) and the time step (1.9 to 2.5 ps), every run read +14.68 to
++14.69 dBm or +15.03 to +15.06 dBm. Two runs either side of a step (replica N 4.55 and 4.6 um) give IF
+outputs within 0.24 mV rms of each other, and the whole difference is a slowly moving differential
+offset at the IF output (5.4 against 3.5 mV mean over 30 to 80 ns) whose leakage into the IM3 bins
+moves the intercept. Two runs to 130 ns, one in each state (limiter at 1.5 and at 1 mA), read +15.29 and +15.47 dBm over 80 to 130 ns. The
+LO chains start from their mid-rail operating point, and which edge first resolves them appears to
+set the kick that the buffer's 10 kohm, 5 pF gate coupling then takes some 50 ns to forget. Halving
+the gate bias resistors did not help (+14.13 and +14.65 dBm, 0.05 dB less gain). The kept replica N
+of W 4.6 um, which also brings the trip back to 2.6 mV over the unswitched replica (3.9 mV at W 4.5),
+reads +15.04 dBm. The stretch row therefore holds by 0.04 dB in this start state, and would read
++14.69 dBm in the other (signoff/pending, iip3_start_state).
