@@ -408,7 +408,7 @@ C {lab_pin.sym} -1280 120 0 1 {name=l424 lab=trip_s}
 C {lab_pin.sym} -1280 180 0 1 {name=l425 lab=vss}
 C {lab_pin.sym} -1320 150 0 0 {name=l426 lab=en_lo}
 C {lab_pin.sym} -1280 150 0 1 {name=l427 lab=vss}
-T {cuts the replica: W 20 keeps its drop near 10 mV, trip within 5 mV} -1240 140 0 0 0.2 0.2 {}
+T {cuts the replica: W 20 drops 6 mV at tt and lifts the trip 3.9 mV, which MRN W 4.6 partly returns} -1240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1300 300 0 0 {name=MSB1 L=0.15 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
