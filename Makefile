@@ -19,18 +19,30 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o $(@D) $<
 	@test -s $@
 
+# DRAWN CELLS
+# every cell with a script in layout/ is drawn, and has its own configuration signoff/CELL.toml
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/sr_*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sr_quad.tcl </dev/null
-	@test -s build/layout/sr_quad.mag
+	@for cell in $(LAYOUTS); do \
+		echo "== magic layout/$$cell.tcl"; \
+		$(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
+		test -s build/layout/$$cell.mag || { echo "no build/layout/$$cell.mag" >&2; exit 1; }; \
+	done
 
 # Magic's netlist, with each device's fingers joined for the whole circuit's runs
 extract: netlists layout
-	signoff extract signoff/sr_quad.toml
-	$(PYTHON) -m spruce.merge_fingers build/extracted/sr_quad.spice build/extracted/sr_quad_merged.spice
+	@for cell in $(LAYOUTS); do \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) -m spruce.merge_fingers build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 # from the GDS that signoff extract writes
 picture: extract
-	$(PYTHON_EXE) layout/picture.py build/extracted/sr_quad.gds doc/sr_quad.png
+	@for cell in $(LAYOUTS); do \
+		$(PYTHON_EXE) layout/picture.py build/extracted/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # the configurations run side by side, since their build folders differ, and each log is printed when all
 # have ended

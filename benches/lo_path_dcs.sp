@@ -12,10 +12,11 @@
 
 .control
 * BALUN OPERATING POINT
+* read on the ports, which keep their names in a drawn balun, and not on its devices
 op
-let balun_cg_ma = 1e3 * @m.xdut.xbalun.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let balun_cs_ma = 1e3 * @m.xdut.xbalun.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-print balun_cg_ma balun_cs_ma
+let balun_bp_dc = v(xdut.lo_bp)
+let balun_bn_dc = v(xdut.lo_bn)
+print balun_bp_dc balun_bn_dc
 
 run
 linearize v(xdut.xquad.lo_p) v(xdut.xquad.lo_n) v(if_p) v(if_n) i(vsup_a) i(vsup_lo) v(xdut.lo_bp) v(xdut.lo_bn) v(vddlo)

@@ -1,4 +1,4 @@
-# Generates doc/sr_quad.png from the GDS of the drawn quad.
+# Generates doc/CELL.png from the GDS of a drawn cell.
 import os
 import sys
 

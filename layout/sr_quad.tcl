@@ -49,7 +49,7 @@ set rail_clear 0.3
 set out_dir build/layout
 file mkdir $out_dir
 cd $out_dir
-foreach old [glob -nocomplain *.mag] {file delete $old}
+foreach old [glob -nocomplain sr_quad*.mag] {file delete $old}
 
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 GEOMETRY = ("ad", "pd", "as", "ps")
-# the kit's capacitors have no fingers to join, and keep their lines as Magic wrote them
-PASSED_MODELS = ("sky130_fd_pr__cap_",)
+# the kit's capacitors, resistors and diodes have no fingers to join, and keep their lines as Magic wrote them
+PASSED_MODELS = ("sky130_fd_pr__cap_", "sky130_fd_pr__res_", "sky130_fd_pr__diode_")
 
 
 class BadNetlist(Exception):

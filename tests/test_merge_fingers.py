@@ -62,8 +62,17 @@ def test_kit_capacitors_pass_through_unjoined():
     assert text.splitlines()[-1] == ".ends cell"
 
 
+def test_kit_resistors_and_diodes_pass_through_unjoined():
+    passive = ["X6 a b vss sky130_fd_pr__res_high_po_0p35 l=40", "X7 a b vss sky130_fd_pr__res_high_po_0p35 l=40",
+               "X8 a vss sky130_fd_pr__res_generic_po w=4 l=25", "X9 vss a sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4"]
+    text, fingers, count = merge_fingers.rewrite(HEAD + "\n".join(FINGERS + passive) + "\n" + TAIL)
+    assert (fingers, count) == (4, 1)
+    assert all(line in text.splitlines() for line in passive)
+    assert text.splitlines()[-1] == ".ends cell"
+
+
 @pytest.mark.parametrize("line", [
-    "X9 a b sky130_fd_pr__res_high_po w=1 l=5",
+    "X9 a b nokit_res w=1 l=5",
     "X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 l=0.15",
     "X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 w=two l=0.15",
     "X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4 ps=2.8 w=2.5 l=0.15 nf=2",
