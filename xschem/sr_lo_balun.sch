@@ -47,10 +47,6 @@ C {sky130_fd_pr/res_generic_po.sym} 320 -150 0 0 {name=R3 W=4 L=25 model=res_gen
 C {lab_pin.sym} 320 -180 0 1 {name=l14 lab=vdda}
 C {lab_pin.sym} 320 -120 0 1 {name=l15 lab=lo_bp}
 T {300 ohm: 0.46 V drop at tt} 340 -160 0 0 0.2 0.2 {}
-C {capa.sym} 480 -150 0 0 {name=cw_lo_bp value=10f}
-T {10 fF: 100 um route to the limiter} 500 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 480 -180 0 1 {name=l16 lab=lo_bp}
-C {lab_pin.sym} 480 -120 0 1 {name=l17 lab=vss}
 T {COMMON SOURCE} 680 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l18 lab=cs_gate}
@@ -75,6 +71,3 @@ C {sky130_fd_pr/res_generic_po.sym} 920 -150 0 0 {name=R5 W=4 L=25 model=res_gen
 C {lab_pin.sym} 920 -180 0 1 {name=l27 lab=vdda}
 C {lab_pin.sym} 920 -120 0 1 {name=l28 lab=lo_bn}
 T {300 ohm: same as R3} 940 -160 0 0 0.2 0.2 {}
-C {capa.sym} 1080 -150 0 0 {name=cw_lo_bn value=10f}
-C {lab_pin.sym} 1080 -180 0 1 {name=l29 lab=lo_bn}
-C {lab_pin.sym} 1080 -120 0 1 {name=l30 lab=vss}
