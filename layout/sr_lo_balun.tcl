@@ -19,21 +19,25 @@ set bias_l 60.0
 # array, joined to the bottom plates, which are merged into one metal 3 sheet.
 # From the pin to the nearest units the bar is 4 squares (0.19 ohm), split up
 # and down, and the sheet adds well under 0.1 ohm.
-# lo_x: the top plates are tied through via4 to a metal 5 sheet over the
-# array, then a metal 5 strap 17 um tall to x = 101 and 2.6 um tall for the
-# last 15 um to M1's source bar: 0.1 + 0.16 ohm. The series path from the
-# pin to M1's source is therefore under 0.5 ohm against the 50 ohm source and
-# the 11 ohm of C1 at 720 MHz. R1 sits in the array's empty slot at the pin
-# with its own stack up to the sheet.
-# vss: the shunt's return and M2's source share a trunk of metal 1 and 2, 2.7
-# um tall on the axis outside the array and 4 um under it, about 2.5 ohm from
-# R1 to M2. That is 4% on R1 and 1% of M2's 1/gm, so the pin is placed at the
-# shunt, where the input match needs it, and M2 takes the small degeneration.
+# lo_x: the top plates of a column are bridged on metal 4 and reach a metal 5
+# sheet over the array through tabs at its north and south edges (about 0.1
+# ohm across the sheet and plates). A metal 5 strap 17 um tall runs on to
+# x = 101 and 2.6 um tall for the last 15 um into M1's source bar: 0.06 +
+# 0.16 ohm. The series path from the pin to M1's source is therefore under
+# 0.5 ohm against the 50 ohm source and the 11 ohm of C1 at 720 MHz. R1 sits
+# in the array's empty slot at the pin with its own stack up to the sheet.
+# vss: the shunt's return and M2's source share a trunk of metal 1 and 2 in
+# parallel, 4 um tall for 111 um under the array (1.7 ohm) and 2.7 um tall for
+# 42 um on the axis (1.0 ohm). The 2.7 ohm would be 4% of R1 or 1% of M2's
+# 1/gm, so the pin is placed at the shunt, where the input match needs it,
+# and M2 takes the small degeneration.
 # lo_bp and lo_bn: each output is metal 1 from the drains into its load's
-# contact, then metal 2 1 um wide and 7 um long to the east edge, 1 ohm in
-# series with 300 ohm. Both are mirror images about the axis.
-# Gates: the fingers are 0.54 and 0.66 um wide, so their poly RC is below a
-# femtosecond; both gate nets are bias nodes on 20 kohm, cg_gate held by C2.
+# contact, then metal 2 0.85 um wide and 7.2 um long to the east edge, 1 ohm in
+# series with 300 ohm. Both are mirror images about the axis, and in Magic's
+# extraction (`make extract`) lo_bp carries 6.8 fF and lo_bn 6.9 fF.
+# Gates: a 0.54 um finger contacted at one end is 3.6 squares of poly, 58 ohm
+# distributed with under 1 fF, about 0.05 ps. cg_gate is held by C2 and
+# cs_gate is fed through C3, both on metal 2 and 4 for under 30 um.
 
 set pitch 0.48                          ;# finger pitch of the kit's generator at L 0.15
 set cap_gap 1.2                         ;# MIM unit to unit
@@ -190,6 +194,9 @@ for {set c 0} {$c < 4} {incr c} {
         lappend units [expr {($c - 1.5) * $pitch_x}] [expr {($r - 1) * $pitch_y}]
     }
 }
+if {[llength $units] != 2 * $coupling_units} {
+    error "the grid holds [expr {[llength $units] / 2}] units, not $coupling_units"
+}
 set index 0
 foreach {x y} $units {
     place sr_lo_balun_unit C1_$index $x $y h
@@ -272,7 +279,7 @@ foreach {cap y_bar} [list $c2 $y_cg $c3 [expr {-$y_cg}]] {
 # C3 bottom plate: its strip rises into the lo_x strap
 set sw [dict get $c3 strip_w]
 rect m4 $sw [expr {[dict get $c3 plate_n] - 0.3}] [expr {$sw + 0.48}] -1.0
-rect m4 $sw [dict get $c3 plate_n] [expr {$sw + 1.8}] -1.0
+rect m4 $sw [expr {[dict get $c3 plate_n] + 0.1}] [expr {$sw + 1.8}] -1.0
 via4 [expr {$sw + 0.3}] -2.6 [expr {$sw + 1.5}] -1.3
 
 # lo_x strap on metal 5, wide to x = 101 and narrow into M1
@@ -323,9 +330,14 @@ foreach {yc hw side} [list $y_m1 $h1 1 $y_m2 $h2 -1] {
         set y_to [expr {$k % 2 ? $inner : $outer}]
         rect m1 [expr {$x - 0.1}] [expr {min($yc, $y_to)}] [expr {$x + 0.1}] [expr {max($yc, $y_to)}]
     }
+    # The drain bar reaches the load's contact through a 2 um neck. Metal 1
+    # over 3 um in both directions would ask 0.28 um between the generator's
+    # columns, which sit 0.25 um apart.
     set y1 $outer
-    set y2 [expr {$side * ($drain_edge + 2.8)}]
+    set y2 [expr {$side * ($drain_edge + 1.8)}]
     rect m1 [expr {$xm - 3.7}] [expr {min($y1, $y2)}] [expr {$xm + 3.7}] [expr {max($y1, $y2)}]
+    set y3 [expr {$side * ($drain_edge + 2.8)}]
+    rect m1 [expr {$xm - 1.0}] [expr {min($y1, $y3)}] [expr {$xm + 1.0}] [expr {max($y1, $y3)}]
 }
 
 # M1 sources: a bar stacked up to the lo_x strap
@@ -350,9 +362,9 @@ set load_pad [expr {$load_y + $load_l / 2.0 + 0.2}]
 foreach side {1 -1} {
     # output east to the edge on metal 2
     set y1 [expr {$side * ($drain_edge + 0.85)}]
-    set y2 [expr {$side * ($drain_edge + 1.85)}]
-    via1 [expr {$xm + 0.5}] [expr {min($y1, $y2) + 0.05}] [expr {$xm + 3.5}] [expr {max($y1, $y2) - 0.05}]
-    rect m2 [expr {$xm + 0.5}] [expr {min($y1, $y2)}] $ring_e [expr {max($y1, $y2)}]
+    set y2 [expr {$side * ($drain_edge + 1.7)}]
+    via1 [expr {$xm + 1.2}] [expr {min($y1, $y2) + 0.05}] [expr {$xm + 3.5}] [expr {max($y1, $y2) - 0.05}]
+    rect m2 [expr {$xm + 1.2}] [expr {min($y1, $y2)}] $ring_e [expr {max($y1, $y2)}]
 
     # vdda bar over the far contact, east to the riser
     set y1 [expr {$side * ($load_pad + 0.2)}]
