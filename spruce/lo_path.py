@@ -134,10 +134,14 @@ def overshoot(time, lo_p, lo_n, supply):
     return max((float(volts.max()) - level, level) for volts, level in zip((lo_p, lo_n), levels))
 
 
+DEAD_VOLTS = 1e-6
+
+
 def balance(time, positive, negative, frequency):
     """Amplitude ratio in dB and phase difference in degrees of two outputs at the LO fundamental."""
     amplitudes = [tones.fit(time, volts, [frequency * k for k in range(1, 6)])[0][frequency] for volts in (positive, negative)]
-    if min(map(abs, amplitudes)) == 0:
+    # a fit of a flat trace leaves about 1e-17 V, so a dead output is one under a microvolt
+    if min(map(abs, amplitudes)) < DEAD_VOLTS:
         raise ValueError("a balun output carries no LO")
     ratio = amplitudes[0] / amplitudes[1]
     return 20 * np.log10(abs(ratio)), float(np.degrees(np.angle(ratio)) % 360)

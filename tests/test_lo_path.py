@@ -80,6 +80,15 @@ def test_balun_balance_in_db_and_degrees():
     assert phase == pytest.approx(182, abs=0.05)
 
 
+def test_a_flat_balun_output_is_refused_in_either_place():
+    positive = tone_sum(TIME, [(LO, -10, 200, 0.0)])
+    flat = np.full_like(TIME, 1.2)
+    with pytest.raises(ValueError):
+        lo_path.balance(TIME, positive, flat, LO)
+    with pytest.raises(ValueError):
+        lo_path.balance(TIME, flat, positive, LO)
+
+
 def test_phases_that_do_not_switch_or_pair_are_refused():
     feed = tone_sum(TIME, [(LO, -40, 200, 0.0)])
     lo_p, _ = phases(0, 0)
