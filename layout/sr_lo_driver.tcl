@@ -202,10 +202,10 @@ proc drains {name} {
 # strap_x that runs on to y_to, where a via lands on a track or a tap strap.
 proc gate {name strap_x {y_to ""}} {
     set xs [list [col $name 0] [col $name [dict get $::dev($name) nf]]]
-    set x1 [expr {min([lindex $xs 0], [lindex $xs 1], $strap_x - 0.2)}]
-    set x2 [expr {max([lindex $xs 0], [lindex $xs 1], $strap_x + 0.2)}]
-    set top_bar [expr {[top $name] + 0.345}]
-    set bottom_bar [expr {[bottom $name] - 0.345}]
+    set x1 [expr {min([lindex $xs 0], [lindex $xs 1], $strap_x - 0.12)}]
+    set x2 [expr {max([lindex $xs 0], [lindex $xs 1], $strap_x + 0.12)}]
+    set top_bar [expr {[top $name] + 0.355}]
+    set bottom_bar [expr {[bottom $name] - 0.355}]
     foreach yc [list $top_bar $bottom_bar] {
         rect li $x1 [expr {$yc - 0.155}] $x2 [expr {$yc + 0.155}]
         mcon $strap_x $yc
@@ -339,7 +339,7 @@ p_at $p_bottom MLPE 21.5
 p_at $p_bottom MLPD 24.5 0 MLPE
 set p_top [expr {$p_bottom + 5.0}]
 set bias_ntap_y [expr {$p_top + 0.75}]
-rect nwell -27.4 [expr {$p_bottom - 0.4}] 27.4 [expr {$bias_ntap_y + 0.72}]
+rect nwell -27.4 [expr {$p_bottom - 1.0}] 27.4 [expr {$bias_ntap_y + 0.72}]
 set bias_ntap [tap n $bias_ntap_y -27.0 27.0]
 
 foreach name {MT MB4 MB1a MB1b MBT MLE MLD} {reach $name [sources $name] $bias_ptap 1}
@@ -453,7 +453,7 @@ p_at $p_bottom MCND -11.5 0 MCPP
 p_at $p_bottom MCN 11.5 1 MCPP
 set p_top [expr {$p_bottom + 11.25}]
 set sl_ntap_y [expr {$p_top + 0.75}]
-rect nwell -16.4 [expr {$p_bottom - 0.4}] 16.4 [expr {$sl_ntap_y + 0.72}]
+rect nwell -16.4 [expr {$p_bottom - 1.0}] 16.4 [expr {$sl_ntap_y + 0.72}]
 set sl_ntap [tap n $sl_ntap_y -16.0 16.0]
 
 foreach name {MRSL MRSR MCP MCPD} {reach $name [sources $name] $sl_ptap 1}
@@ -544,11 +544,12 @@ foreach {k inv_p inv_n pair_p pair_n in out} $stages {
     set p_bottom [expr {$t_n + 1.05}]
     set p_top [expr {$p_bottom + $hp}]
     set ntap_y [expr {$p_top + 0.75}]
-    rect nwell -16.4 [expr {$p_bottom - 0.4}] 16.4 [expr {$ntap_y + 0.72}]
+    rect nwell -16.4 [expr {$p_bottom - 1.0}] 16.4 [expr {$ntap_y + 0.72}]
     set ntap [tap n $ntap_y -16.0 16.0]
     set outer_p [lindex [geometry $lp $nfp] 1]
     set outer_n [lindex [geometry $ln $nfn] 1]
     set x_inv [expr {6.0 + max($outer_p, $outer_n) + 0.12}]
+    set n_shift [expr {$outer_p - $outer_n}]
     set x_in [set x_$in]
     set x_out [set x_$out]
 
@@ -562,7 +563,7 @@ foreach {k inv_p inv_n pair_p pair_n in out} $stages {
         set in_ S${k}${suffix}N
         set xp X${k}${other}P
         set xn X${k}${other}N
-        n_at $n_top $in_ [expr {$side * $x_inv}] $mirrored $inv_n
+        n_at $n_top $in_ [expr {$side * ($x_inv - $n_shift)}] $mirrored $inv_n
         p_at $p_bottom $ip [expr {$side * $x_inv}] $mirrored $inv_p
         n_at $n_top $xn [expr {$side * $x_pair}] $mirrored $pair_n
         p_at $p_bottom $xp [expr {$side * $x_pair}] $mirrored $pair_p
@@ -620,7 +621,7 @@ foreach k {1 2 3} {
 }
 
 # slice nodes up to stage 1
-set y_coupling [expr {$rl_vdd + 1.6}]
+set y_coupling [expr {$rl_vdd + 1.5}]
 foreach side {-1 1} {vline [expr {$side * $x_slice}] $y_coupling $stage_top(1)}
 
 # CAPACITORS
@@ -639,7 +640,7 @@ proc island {x y} {
 }
 
 # CC1 (slice_p over limit_p) at the left, CC2 mirrored at the right
-set cc_y [expr {$t_limp + 1.0}]
+set cc_y [expr {$y_coupling - 2.1 - $cc_side / 2.0 - 0.2}]
 set cc_x 9.5
 foreach {side track_y} [list -1 $t_limp 1 $t_limn] {
     set x [expr {$side * $cc_x}]
@@ -648,7 +649,7 @@ foreach {side track_y} [list -1 $t_limp 1 $t_limn] {
     } else {
         getcell sr_lo_driver_cc h child 0 0 parent ${x}um ${cc_y}um
     }
-    via2 $x $track_y
+    via2 [expr {$x - $side * 4.9}] $track_y
     set xi [expr {$x + $side * 0.73}]
     rect m4 [expr {$xi - 0.5}] [expr {$cc_y + $cc_side / 2.0 - 1.0}] [expr {$xi + 0.5}] $y_coupling
     island $xi $y_coupling
@@ -657,12 +658,12 @@ foreach {side track_y} [list -1 $t_limp 1 $t_limn] {
 }
 
 # CR on trip, left of CC1 over the limiter's tap strap
-set cr_x -22.4
+set cr_x -23.0
 set cr_y 20.5
 set x_trip_riser -21.0
 getcell sr_lo_driver_cc child 0 0 parent ${cr_x}um ${cr_y}um
-via2 [expr {$cr_x + 2.0}] $lim_ptap
-set cr_island [expr {$cr_y + $cc_side / 2.0 + 1.5}]
+via2 [expr {$cr_x + 4.9}] $lim_ptap
+set cr_island [expr {$cr_y + $cc_side / 2.0 + 2.0}]
 set xi [expr {$cr_x - 0.73}]
 rect m4 [expr {$xi - 0.5}] [expr {$cr_y + $cc_side / 2.0 - 1.0}] [expr {$xi + 0.5}] $cr_island
 island $xi $cr_island
@@ -732,16 +733,19 @@ rect m4 -3.2 [expr {$rl_vdd - 0.5}] -2.5 [expr {[row_edge 2] + 1.5}]
 rect m4 -3.2 [expr {$rl_vdd - 0.5}] $xi [expr {$rl_vdd + 0.5}]
 island $xi $rl_vdd
 
-# bottom plates to the taps of the chains
-foreach k {1 2 3} {
-    foreach x {-25.0 -10.0 10.0 25.0} {via2 $x $chain_ptap($k)}
+# bottom plates to vss from the gaps below the device rows, clear of capm
+foreach r {4 5 6} {
+    set y [row_edge $r]
+    for {set c 0} {$c < 8} {incr c} {via2 [slot_x $c] $y}
+    rect m2 [slot_x 0] [expr {$y - 0.25}] [slot_x 7] [expr {$y + 0.25}]
+    lappend vss_straps $y
 }
 
 # CB on tail_gate, mirrored so that its top plate faces the island
 set cb_x [slot_x 2]
 set cb_y [expr {$t_tail_gate + $cb_side / 2.0 - 3.0}]
 getcell sr_lo_driver_cb h child 0 0 parent ${cb_x}um ${cb_y}um
-set xi [expr {$cb_x + [plate_m3 $cb_side] + 1.1}]
+set xi [expr {$cb_x + [plate_m3 $cb_side] + 2.0}]
 rect m4 [expr {$cb_x + [top_plate_right $cb_side] - 0.5}] [expr {$t_tail_gate - 0.5}] $xi [expr {$t_tail_gate + 0.5}]
 island $xi $t_tail_gate
 track $t_tail_gate $xi [expr {[strap_of MB4 -1] - 0.2}]

@@ -341,12 +341,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 350 800 0 0 {name=CDD model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 350 770 0 1 {name=l157 lab=decap_damp}
 C {lab_pin.sym} 350 830 0 1 {name=l158 lab=vss}
 T {about 31 p} 390 790 0 0 0.2 0.2 {}
-C {capa.sym} 900 750 0 0 {name=cw_lo_dp value=20f}
-C {lab_pin.sym} 900 720 0 1 {name=l159 lab=lo_dp}
-C {lab_pin.sym} 900 780 0 1 {name=l160 lab=vss}
-C {capa.sym} 1050 750 0 0 {name=cw_lo_dn value=20f}
-C {lab_pin.sym} 1050 720 0 1 {name=l161 lab=lo_dn}
-C {lab_pin.sym} 1050 780 0 1 {name=l162 lab=vss}
 T {POWER-DOWN} -1300 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1300 -750 0 0 {name=MLE L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
