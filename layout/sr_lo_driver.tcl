@@ -395,7 +395,7 @@ foreach x {-26.0 26.0} {tie $x $bias_ptap; tie $x $bias_ntap}
 set y [expr {$bias_ntap_y + 0.42 + 0.8}]
 set lim_ptap [tap p $y -17.0 17.0]
 set n_top [expr {$y + 1.25 + $unit_w / 2}]
-lassign [channel [expr {$n_top + 1.1}] 5] t_ltail t_bp t_bn t_limn t_limp
+lassign [channel [expr {$n_top + 1.1}] 6] t_ltail t_bp t_bn t_spare t_limn t_limp
 set unit_pitch 2.4
 for {set i 0} {$i < 2 * $limiter_units} {incr i} {
     set x [expr {($i - $limiter_units + 0.5) * $unit_pitch}]
@@ -412,6 +412,8 @@ for {set i 0} {$i < 2 * $limiter_units} {incr i} {
     reach $name {0 2} $t_ltail
 }
 set lim_edge [expr {$limiter_units * $unit_pitch}]
+# t_spare stays empty: without it limit_n ran beside the gate tracks and
+# carried 3% more than limit_p
 track $t_ltail [expr {-$x_tail - 0.2}] [expr {$x_tail + 0.2}]
 track $t_bp $rail_left [expr {$lim_edge - 1.2 + 0.2}]
 track $t_bn [expr {-$lim_edge + 1.2 - 0.2}] $rail_right
