@@ -166,3 +166,7 @@ test: netlists pytest signoff results
 
 clean:
 	rm -rf build
+
+# complementary nets of the drawn driver, from its extraction
+lo_driver_pairs: extract
+	$(PYTHON) -m spruce.net_caps build/extracted/sr_lo_driver.spice --pair chain_p1,chain_n1 --pair chain_p2,chain_n2 --pair lo_dp,lo_dn --pair slice_p,slice_n --pair limit_p,limit_n --within 3
