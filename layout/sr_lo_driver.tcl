@@ -30,9 +30,7 @@ set sizes {
     MCPP pfet 0.42 0.15 1
 }
 set limiter_units 6                     ;# M1 and M2 each as six two-finger units, alternating
-set cap_unit 30                         ;# CD and CDD units, um
-set cd_units 44
-set cdd_units 17
+set cap_unit 30                         ;# CD 44 and CDD 17 units, um
 set cc_side 10                          ;# CC1, CC2, CR
 set cb_side 20
 set rl_l 2                              ;# RL1, RL2 res_high_po W 1
@@ -51,15 +49,15 @@ set rd_w 20                             ;# RD res_generic_po L 2
 # Chain verticals: metal 1 at 0.125 ohm/sq, 0.26 um wide and about 30 um from
 # a stage's output to the next stage's bars, 15 ohm into 40 to 190 fF, under
 # 3 ps. Both phases run the same length, so the delay cancels in the skew.
-# lo_dp and lo_dn: metal 1 from the stage 3 channel to the top edge, the same
-# length on both sides, 0.26 um wide: about 20 ohm, into the quad's 250 fF
-# gate load 5 ps, common to both phases.
-# Limiter gates: each two-finger unit's strap is fed from its own track on
-# metal 2, 0.3 um wide and 30 um long (0.1 ohm/sq, 10 ohm end to end) into
-# 12 units of about 3 fF, well under 1 ps.
-# Slicer inputs: CC1 and CC2 reach their slice nodes on metal 4, a stacked
-# via and metal 1, about 15 um in all, a few ohm against the 36 kohm bias
-# resistors and 10 fF of slicer gate.
+# lo_dp and lo_dn: metal 1 from the stage 3 channel to the top edge, about
+# 16 um on both sides, 8 ohm into the quad's 250 fF gate load, 2 ps common
+# to both phases.
+# Limiter gates: the units' straps hang from one track a phase on metal 2,
+# 0.3 um wide and 30 um long (0.125 ohm/sq, 12 ohm end to end), into 6 units
+# of about 6 fF, well under 1 ps.
+# Slicer inputs: CC1 and CC2 reach their slice nodes through an island,
+# 6.5 um of metal 2 and about 48 um of metal 1 up to stage 1, some 25 ohm
+# against the 36 kohm bias resistors, so the coupling corner does not move.
 
 set pitch_short 0.48                    ;# finger pitch of the kit's generator at L 0.15, nf 2 or more
 set track_pitch 0.7
@@ -629,7 +627,6 @@ foreach side {-1 1} {vline [expr {$side * $x_slice}] $y_coupling $stage_top(1)}
 # CAPACITORS
 # offsets in a kit MIM cell of side w about its centre, capm off centre to the left
 proc plate_m3 {w} {return [expr {$w / 2.0 + 0.93}]}
-proc top_plate_left {w} {return [expr {-$w / 2.0 - 0.535}]}
 proc top_plate_right {w} {return [expr {$w / 2.0 - 0.925}]}
 
 # island: metal 4 down to metal 2 through a small piece of metal 3 clear of the plates
