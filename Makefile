@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout extract picture test signoff results pytest buffer crossings skew30 clean \
-	return_loss p1db linearity lo_gates plots en_cycle power_down_split wake_leg_open
+	return_loss p1db linearity lo_gates plots en_cycle power_down_split wake_leg_open lo_driver_pairs
 
 all: netlists signoff results
 

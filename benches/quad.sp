@@ -30,8 +30,9 @@ XMX3BP lo_dp lo_dn vddlo vddlo sky130_fd_pr__pfet_01v8 L=0.15 W=21 nf=2 ad='int(
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMX3BN lo_dp lo_dn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-cw_lo_dp lo_dp 0 20f
-cw_lo_dn lo_dn 0 20f
+* the drawn driver's own wiring on its outputs, from its extraction
+cw_lo_dp lo_dp 0 38.6f
+cw_lo_dn lo_dn 0 38.6f
 
 * DEVICE UNDER TEST
 xquad vddlo 0 lo_dp lo_dn rf_p rf_n if_qp if_qn sr_quad
