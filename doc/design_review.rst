@@ -294,3 +294,61 @@ DCS1800 modes.
      - Rows power_down_current (100 uA, every corner) and power_down_current_tt (10 uA) in CI; the
        planted fault slice_clamp_to_vddlo, caught by power_down_current_tt; `make
        power_down_split` at the two split-supply crossings (exist).
+
+Review of the drawn LO path
+---------------------------
+
+The drawn driver and balun were reviewed against their schematics and the whole circuit's runs on
+their extractions (signoff run and `make crossings` at commit 7850907). The table keeps each finding
+with the run that shows it and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Finding
+     - Severity
+     - Action
+     - Test or run, and its state
+   * - L1
+     - The driver's wiring of 23 to 34 fF on each limiter, slice and chain net takes the slice swing
+       at 1615 MHz and ss_cold from 0.81 to 0.67 V, and stage 1 no longer flips its cross-coupled
+       pair. The LO stalls at both cold corners in DCS1800, and the nominal skew at 745 MHz and
+       ss_cold grows from 1.08 to 3.93 ps.
+     - serious
+     - Open. The limiter's units and output tracks are to be redrawn with the tail and the opposite
+       output kept off them, and the schematic given more slice swing at 1615 MHz, before the
+       limiter's current is raised (seven attempts on the extracted netlist in doc/failures.md).
+     - Rows lo_skew_dcs, lo_isolation_dcs, iip3_dcs, gain_dcs, function_dcs and dcs_margin at
+       ss_cold and sf_cold in CI (exist, open in signoff/pending).
+   * - L2
+     - The driver's outputs carry 38.6 fF each against the 20 fF estimate, nearly all between stage
+       3's drain and source columns, so vddlo rises by 0.32 mA at tt and the total reaches 24.96 mA
+       against the 25.06 mA allowed after drawing.
+     - minor
+     - Kept. benches/quad.sp loads its replica of stage 3 with the extracted figure.
+     - Rows supply_current, supply_current_margin and supply_current_samples at tt in CI (exist,
+       met).
+   * - L3
+     - The driver's own skew row drives lo_bp and lo_bn from fixed levels read at tt (1.335 and
+       1.287 V, 0.38 V peak) and nbias from 0.788 V at every corner, so the balun's and the bias's
+       own corner shifts stay out of it.
+     - minor
+     - Kept, because the whole circuit's lo_path and lo_path_dcs rows run the same driver with
+       its real neighbours at every corner.
+     - Row driver_skew of signoff/sr_lo_driver.toml (exists, met); rows lo_skew and lo_skew_dcs of
+       signoff/spruce_ring.toml (exist).
+   * - L4
+     - The balun's nbias port is a floating stub on metal 2, because the schematic carries the port
+       with no device on it.
+     - minor
+     - Kept for the pin order of the level above; the assembly leaves it unconnected or the port
+       goes from both views together.
+     - LVS of signoff/sr_lo_balun.toml (exists, match).
+   * - L5
+     - The wires between the balun, the driver and the quad are not in any run, because the whole
+       circuit joins the leaf cells' extractions through spice/spruce_ring.spice.
+     - minor
+     - Left to the assembly's layout and its own configuration.
+     - None yet.

@@ -31,11 +31,12 @@ doc/datasheet.md describes the IP for its user, with every row at every corner, 
 model, the GSM intermodulation margin, the noise figure estimate and its sources, return loss, P1dB
 and the plots.
 
-The figures below come from `signoff run` of signoff/spruce_ring.toml and signoff/sr_quad.toml at
-commit da41257 on this machine (8 cores). Every row of the whole circuit simulates the quad from its
-layout: Magic's capacitance-only extraction with each device's fingers joined
-(build/extracted/sr_quad_merged.spice), with the other four blocks as schematics. signoff labels
-such figures "on the schematic" because four of the five blocks are not drawn. The corners are
+The figures below come from `make signoff` (signoff run of every configuration in signoff/) at
+commit 7850907 on this machine (8 cores). Every row of the whole circuit simulates the quad, the LO
+driver and the balun from their layouts: Magic's capacitance-only extraction with each device's
+fingers joined (build/extracted/CELL_merged.spice), with sr_bias and sr_if_buffer as schematics.
+signoff labels such figures "on the schematic" because two of the five blocks are not drawn, and
+the tables call them "extracted LO path and quad". The corners are
 those of the locked limits, tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot
 (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low passives), plus sf_cold (sf, 1.62 V,
 -40 C, high passives), a crossing kept as a corner of the project's own. Isolation and skew are the
@@ -44,79 +45,83 @@ in DCS1800).
 
 | Row | Limit | Worst, where | Range | Source | Status |
 |---|---|---|---|---|---|
-| Input IP3 (two_tone) | at least +10 dBm | +13.66 dBm, ss_hot | +13.66 to +15.04 dBm | extracted quad | met |
-| Input IP3, stretch, tt | at least +15 dBm | +15.04 dBm | | extracted quad | met |
-| Transducer gain (two_tone) | at least -5 dB | -3.25 dB, ss_hot | -3.25 to -1.29 dB | extracted quad | met |
-| Conversion gain, 890 to 915 MHz (function) | at least -5 dB | -2.93 dB, ss_hot, 890 MHz | -2.93 to -1.05 dB | extracted quad | met |
-| LO-to-IF isolation (lo_path) | at least 35 dB | 75.8 dB, ff_hot sample 6 | 75.8 to 84.3 dB | extracted quad | met |
-| LO skew at the quad gates (lo_path) | at most 15 ps | 3.45 ps, ss_hot sample 1 | 0.65 to 3.45 ps | extracted quad | met |
-| Supply current, tt (lo_path) | at most 30 mA | 24.52 mA | | extracted quad | met |
-| Bias start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 1.0003, sf_cold, 10 ns | 0.9999 to 1.0003 | extracted quad | met |
-| Start-up leg current (startup) | at most 1% | 3.8e-6 %, ff_hot | | extracted quad | met |
-| Bias loop gain margin (bias_loop) | at least 2 dB | 4.32 dB, ff_hot | 4.32 to 5.02 dB | extracted quad | met |
-| Model against transistor gain, tt (model) | at most 0.5 dB | 0.010 dB | | model and extracted quad | met |
-| GSM intermodulation margin (model), the project's own row | at least 8.4 dB | 15.7 dB, ss_hot | 15.7 to 19.0 dB | model | met |
-| IIP3 margin (two_tone), the project's own row | at least +13.5 dBm | +13.66 dBm, ss_hot | | extracted quad | met |
-| Gain margin (two_tone), the project's own row | at least -4.5 dB | -3.25 dB, ss_hot | | extracted quad | met |
-| Supply current, tt, nominal and eight samples (lo_path), the project's own rows | at most 26.5 and 27.5 mA | 24.52 and 26.24 mA | | extracted quad | met |
-| Gate overshoot above its settled level (lo_path), the project's own row | at most 30 mV | 28.0 mV, ff_hot | 17.5 to 28.0 mV | extracted quad | met |
-| Gate rise, 10 to 90% (lo_path), the project's own rows | at most 60 ps | 59.3 ps, ss_hot | 42.1 to 59.3 ps | extracted quad | met |
+| Input IP3 (two_tone) | at least +10 dBm | +14.15 dBm, ss_hot | +14.15 to +15.15 dBm | extracted LO path and quad | met |
+| Input IP3, stretch, tt | at least +15 dBm | +15.15 dBm | | extracted LO path and quad | met |
+| Transducer gain (two_tone) | at least -5 dB | -3.24 dB, ss_hot | -3.24 to -1.28 dB | extracted LO path and quad | met |
+| Conversion gain, 890 to 915 MHz (function) | at least -5 dB | -2.92 dB, ss_hot, 890 MHz | -2.92 to -1.04 dB | extracted LO path and quad | met |
+| LO-to-IF isolation (lo_path) | at least 35 dB | 75.2 dB, ff_hot sample 4 | 75.2 to 82.4 dB | extracted LO path and quad | met |
+| LO skew at the quad gates (lo_path) | at most 15 ps | 4.53 ps, ss_cold sample 1 | 0.82 to 4.53 ps | extracted LO path and quad | met |
+| Supply current, tt (lo_path) | at most 30 mA | 24.96 mA | | extracted LO path and quad | met |
+| Bias start-up ratio, ramps 10 ns to 10 us (startup) | 0.98 to 1.02 | 1.0001, ss_cold, 100 ns | 0.9999 to 1.0001 | extracted LO path and quad | met |
+| Start-up leg current (startup) | at most 1% | 3.8e-6 %, ff_hot | | extracted LO path and quad | met |
+| Bias loop gain margin (bias_loop) | at least 2 dB | 4.32 dB, ff_hot | 4.32 to 5.02 dB | extracted LO path and quad | met |
+| Model against transistor gain, tt (model) | at most 0.5 dB | 0.013 dB | | model and extracted LO path and quad | met |
+| GSM intermodulation margin (model), the project's own row | at least 8.4 dB | 15.7 dB, ss_hot | 15.7 to 18.9 dB | model | met |
+| IIP3 margin (two_tone), the project's own row | at least +13.5 dBm | +14.15 dBm, ss_hot | | extracted LO path and quad | met |
+| Gain margin (two_tone), the project's own row | at least -4.5 dB | -3.24 dB, ss_hot | | extracted LO path and quad | met |
+| Supply current, tt, nominal and eight samples (lo_path), the project's own rows | at most 26.5 and 27.5 mA | 24.96 and 26.65 mA | | extracted LO path and quad | met |
+| Gate overshoot above its settled level (lo_path), the project's own row | at most 30 mV | 27.6 mV, ss_cold | 19.4 to 27.6 mV | extracted LO path and quad | met |
+| Gate rise, 10 to 90% (lo_path), the project's own rows | at most 60 ps | 59.3 ps, ss_hot | 41.9 to 59.3 ps | extracted LO path and quad | met |
 | Noise figure estimate (model), the project's own row | at most 13 dB | 15.2 dB, ss_hot | 13.3 to 15.2 dB | model | open |
-| Quad alone, IIP3 (sr_quad.toml, quad) | at least +20 dBm | +20.69 dBm, ss_hot | +20.69 to +25.33 dBm | extracted quad (Magic's netlist) | met |
+| Quad alone, IIP3 (sr_quad.toml, quad) | at least +20 dBm | +20.67 dBm, ss_hot | +20.67 to +25.28 dBm | extracted quad (Magic's netlist) | met |
+| Driver alone, skew into the extracted quad (sr_lo_driver.toml, lo_driver) | at most 15 ps | 5.78 ps, ss_hot | 1.23 to 5.78 ps | extracted driver and quad | met |
+| Balun alone, amplitude ratio of lo_bp to lo_bn (sr_lo_balun.toml, lo_balun) | within 1 dB | 0.19 dB, ff_hot | 0.03 to 0.19 dB | extracted balun | met |
 
 The DCS1800 and power-down rows are the project's own, in signoff/spruce_ring.toml.
 
 | Row (bench) | Limit | Worst, where | Range | Source | Status |
 |---|---|---|---|---|---|
-| DCS1800 input IP3, 1750 and 1770 MHz (two_tone_dcs) | at least +10 dBm | +14.27 dBm, ss_hot | +14.27 to +15.88 dBm | extracted quad | met |
-| DCS1800 transducer gain (two_tone_dcs) | at least -5 dB | -3.20 dB, ss_hot | -3.20 to -1.29 dB | extracted quad | met |
-| DCS1800 conversion gain at 1747.5 MHz (function_dcs) | at least -5 dB | -2.89 dB, ss_hot | -2.89 to -1.09 dB | extracted quad | met |
-| LO skew at 1615 MHz, eight samples at ss_cold and ff_hot (lo_path_dcs) | at most 6.9 ps | 3.80 ps, ss_cold sample 5 | 0.23 to 3.80 ps | extracted quad | met |
-| LO skew at 1615 MHz, tt nominal (lo_path_dcs) | at most 6.9 ps | 0.96 ps | | extracted quad | met |
-| LO-to-IF isolation at 1615 MHz (lo_path_dcs) | at least 35 dB | 74.7 dB, ff_hot sample 6 | 74.7 to 86.9 dB | extracted quad | met |
-| Supply current at 1615 MHz, tt (lo_path_dcs) | at most 33 mA | 29.47 mA | | extracted quad | met |
-| Model against transistor gain, DCS1800, tt (model_dcs) | at most 0.5 dB | 0.016 dB | | model and extracted quad | met |
-| DCS1800 intermodulation margin (model_dcs) | at least 8.7 dB | 15.6 dB, ss_hot | 15.6 to 19.1 dB | model | met |
-| Power-down current, en low, LO running (power_down) | at most 100 uA | 28.1 uA, ff_hot | 5.4 to 28.1 uA | extracted quad | met |
-| Power-down current, tt (power_down) | at most 10 uA | 6.07 uA | | extracted quad | met |
-| Gain 0.5 us after en rises, against the settled run (wake_up) | at most 0.5 dB | 0.0008 dB, ss_cold | | extracted quad | met |
+| DCS1800 input IP3, 1750 and 1770 MHz (two_tone_dcs) | at least +10 dBm | -7.26 dBm, sf_cold | -7.26 to +15.62 dBm | extracted LO path and quad | open |
+| DCS1800 transducer gain (two_tone_dcs) | at least -5 dB | -60.2 dB, ss_cold | -60.2 to -1.28 dB | extracted LO path and quad | open |
+| DCS1800 conversion gain at 1747.5 MHz (function_dcs) | at least -5 dB | -60.8 dB, ss_cold | -60.8 to -1.08 dB | extracted LO path and quad | open |
+| LO skew at 1615 MHz, eight samples at ss_cold and ff_hot (lo_path_dcs) | at most 6.9 ps | no figure in six ss_cold samples, 7.79 ps in another | 0.88 to 7.79 ps | extracted LO path and quad | open |
+| LO skew at 1615 MHz, tt nominal (lo_path_dcs) | at most 6.9 ps | 0.52 ps | | extracted LO path and quad | met |
+| LO-to-IF isolation at 1615 MHz (lo_path_dcs) | at least 35 dB | no figure in six ss_cold samples | 74.6 to 90.4 dB | extracted LO path and quad | open |
+| Supply current at 1615 MHz, tt (lo_path_dcs) | at most 33 mA | 30.26 mA | | extracted LO path and quad | met |
+| Model against transistor gain, DCS1800, tt (model_dcs) | at most 0.5 dB | 0.015 dB | | model and extracted LO path and quad | met |
+| DCS1800 intermodulation margin (model_dcs) | at least 8.7 dB | no fit at ss_cold, -16.8 dB at sf_cold | 15.8 to 19.1 dB elsewhere | model | open |
+| Power-down current, en low, LO running (power_down) | at most 100 uA | 28.0 uA, ff_hot | 5.7 to 28.0 uA | extracted LO path and quad | met |
+| Power-down current, tt (power_down) | at most 10 uA | 6.30 uA | | extracted LO path and quad | met |
+| Gain 0.5 us after en rises, against the settled run (wake_up) | at most 0.5 dB | 0.0013 dB, sf_cold | | extracted LO path and quad | met |
 
-Every row of the specification is met. The noise figure row is open in signoff/pending with its best
-figure after the recorded attempts of doc/failures.md. The stretch IIP3 at tt holds by 0.04 dB, and
-the two-tone reading there falls on one of two start states of the LO chains, the other reading
-+14.69 dBm (signoff/pending, iip3_start_state). The IF buffer runs at 14.6 mA so that DCS1800 stays
-under 33 mA. The LO driver's limiter runs at 1.5 mA with 640 ohm loads, which keeps the phases at 44
-to 56% duty at 1615 MHz, and the last LO stage is neutralised by finger capacitors from the other
-phase's input. The wake-up takes 125 ns (ff_hot) to 250 ns (ss_cold, sf_cold) from en rising to a
-gain within 0.5 dB of the settled circuit's.
+Every row of the specification is met on the extracted LO path and quad. The noise figure row is
+open in signoff/pending with its best figure after the recorded attempts of doc/failures.md. The
+drawn driver stalls at 1615 MHz at ss_cold and sf_cold (1.62 V, -40 C): the extracted wiring of its
+limiter, slice and chain nets takes 0.14 V off the slice swing, and stage 1 no longer flips its
+cross-coupled pair. The six DCS1800 rows that this breaks are open in signoff/pending, with seven
+recorded attempts in doc/failures.md. The stretch IIP3 at tt holds by 0.15 dB, and the two-tone
+reading there falls on one of two start states of the LO chains (signoff/pending,
+iip3_start_state). The IF buffer runs at 14.6 mA so that DCS1800 stays under 33 mA. The wake-up
+takes 125 ns (ff_hot) to 250 ns (ss_cold, sf_cold) from en rising to a gain within 0.5 dB of the
+settled circuit's.
 
-Six planted faults run in the same run. The buffer's inputs joined on if_qp fails function_tt, the
-start-up sense device's gate on vss fails startup_release at every corner, and the power-down clamp
-of slice_p wired to vddlo fails power_down_current_tt (10.4 mA). The IF tail mirror typed 65 for 650
-fails gsm_margin at every corner on the model (-15.0 to -10.7 dB), and iip3 in a second entry (-1.4
-to +1.1 dBm). The quad's layout with one switch half on the wrong IF net fails lvs in
-signoff/sr_quad.toml. The start-up leg left open is judged by the wake_up row, because a supply ramp
-starts the core without it but the held zero state of power-down does not (`make wake_leg_open`).
-sr_quad passes DRC in both of the kit's decks and LVS.
+Seven planted faults run in the same runs. The buffer's inputs joined on if_qp fails function_tt,
+the start-up sense device's gate on vss fails startup_release at every corner, and the power-down
+clamp of slice_p wired to vddlo, in the driver's schematic and its layout, fails
+power_down_current_tt (11.2 mA). The IF tail mirror typed 65 for 650 fails iip3, and gsm_margin at
+four corners on the model (-14.8 to -10.7 dB), but at sf_cold the model bench stops on the faulted
+quad's fit, so signoff counts no catch for that entry (signoff/pending). The start-up leg left open
+fails wake_up, because the held zero state of power-down does not start the core without it. The
+quad's layout with one switch half on the wrong IF net fails lvs in signoff/sr_quad.toml, and the
+driver's layout with every cross-coupled pair's gate on its own drain fails lvs in
+signoff/sr_lo_driver.toml. sr_quad, sr_lo_driver and sr_lo_balun each pass DRC in both of the kit's
+decks and LVS.
 
 The same run also printed these figures, which have no limit:
-- vdda carries 18.53 mA and vddlo 5.98 mA at tt with the LO at 745 MHz, and vddlo 10.94 mA at
+- vdda carries 18.67 mA and vddlo 6.30 mA at tt with the LO at 745 MHz, and vddlo 11.59 mA at
   1615 MHz
-- both LO phases stay within 48.2 to 51.6% duty at 745 MHz over every sample
-- 10 to 90% edges at the gates rise in 41.7 to 59.6 ps and fall in 34.8 to 47.8 ps over every
+- both LO phases stay within 45.6 to 54.2% duty at 745 MHz over every sample
+- 10 to 90% edges at the gates rise in 41.4 to 59.7 ps and fall in 34.0 to 47.5 ps over every
   sample at 745 MHz
-- the RF fixture loses 0.61 dB into 200 ohm, which the IIP3 figure takes off the source power, and
-  0.98 to 1.06 dB into the IP's own input impedance (model bench), 1.18 to 1.23 dB in DCS1800
-- one switch measures 9.7 ohm at tt and 14.2 ohm at ss_hot (model bench), above the plan's 6 and
-  10 ohm (signoff/pending, switch_on_resistance)
-- with en low, vddlo carries 5.9 uA of the 6.1 uA at tt and 21.6 of the 28.1 uA at ff_hot
+- the RF fixture loses 0.61 dB into 200 ohm, which the IIP3 figure takes off the source power
+- with en low, vddlo carries 6.14 uA of the 6.30 uA at tt and 21.5 of the 28.0 uA at ff_hot
 
 ### LO gate voltage
 
 lo_path prints the peak of lo_p and lo_n, their settled high level (the local vddlo plus the gates'
 median offset from it in the middle of each high interval) and the overshoot between the two. The
-gates sit at vddlo for half of each cycle, so at vddlo 1.98 V (ff_hot) they settle at 1.977 V and peak
-at 2.006 V in the worst sample. two_tone prints the largest voltage from a switch's gate to its
+gates sit at vddlo for half of each cycle, so at vddlo 1.98 V (ff_hot) they settle near 1.977 V and
+peak at 2.00 V in the worst sample. two_tone prints the largest voltage from a switch's gate to its
 lower channel terminal over the two-tone window: 2.01 V at tt and 2.18 V at ff_hot. The SkyWater
 SKY130 PDK documentation (Device Details, 1.8V NMOS FET, Operating Voltages where SPICE models are
 valid) gives VGS and VDS of 0 to 1.95 V, so at the top of the supply range every 1.8 V device in the
@@ -128,7 +133,7 @@ capacitors now cancel.
 ### Extracted quad against schematic
 
 At tt and ss_cold, schematic from `signoff sim signoff/spruce_ring.toml two_tone lo_path --corner
-tt,ss_cold --schematic` at commit db0fb09 and extracted from the CI run above. The schematic carries
+tt,ss_cold --schematic` at commit db0fb09 and extracted from the CI run of commit d010e72. The schematic carries
 neither the quad's wiring nor its neutralising finger capacitors, which exist in the layout alone.
 Skew and isolation are the worst of eight samples, the other lo_path figures nominal.
 
@@ -147,16 +152,48 @@ of which 108.6 and 108.5 fF are the finger capacitors to the other phase's input
 they take the overshoot from about 95 to 22 mV at tt, and cost 0.9 mA of vddlo current and 5 to
 7 ps of rise against the schematic.
 
+### Extracted LO path against schematic
+
+Nominal lo_path runs (no mismatch) at tt and ss_cold. The schematic columns are `signoff sim
+signoff/spruce_ring.toml lo_path --corner tt,ss_cold --samples 0` at commit b27bf10, with the
+driver's and the balun's schematics and their estimated output loads (20 fF on lo_dp and lo_dn,
+10 fF on lo_bp and lo_bn) and the extracted quad. The extracted columns are the tt supply row of the
+signoff run at commit 7850907 and the ss_cold nominal run of `make skew30` at the same commit, on
+the extracted driver, balun and quad.
+
+| Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted |
+|---|---|---|---|---|
+| Skew (ps) | 1.39 | 1.43 | 1.08 | 3.93 |
+| Rise at lo_p and lo_n (ps) | 46.3 and 46.1 | 46.0 and 45.3 | 56.3 and 55.8 | 55.0 and 53.6 |
+| Fall at lo_p and lo_n (ps) | 36.0 and 36.3 | 35.6 and 35.9 | 44.8 and 45.6 | 45.5 and 45.9 |
+| Duty of lo_p and lo_n (%) | 51.3 and 48.8 | 50.9 and 49.0 | 49.8 and 50.3 | 47.8 and 51.6 |
+| Isolation (dB) | 79.9 | 79.2 | 80.6 | 78.9 |
+| Gate overshoot (mV) | 21.2 | 19.4 | 25.0 | 27.6 |
+| Supply current (mA) | 24.52 | 24.96 | 18.11 | 18.51 |
+| of which vddlo (mA) | 5.98 | 6.30 | 4.40 | 4.71 |
+
+`make lo_driver_pairs` prints the extracted wiring of the driver's complementary nets, each pair
+within 0.35% (3% allowed): chain_p1 and chain_n1 22.8 fF, chain_p2 and chain_n2 30.8 and 30.7 fF,
+lo_dp and lo_dn 38.6 fF, slice_p and slice_n 29.0 fF, limit_p and limit_n 34.2 and 34.3 fF. The
+balun's outputs carry 6.8 fF (lo_bp) and 6.9 fF (lo_bn), and the quad's gates 245.1 fF (lo_p) and
+246.6 fF (lo_n). The driver's outputs carry twice the 20 fF of the schematic's estimate, nearly all
+of it between the drain and source columns of stage 3 and its cross-coupled pair, which costs
+0.32 mA of vddlo at tt. At ss_cold the skew grows by 2.9 ps with opposite offsets at the two edges
+(+3.9 and -3.2 ps) and 2 points of duty, the mark of a duty error rather than a delay between the
+phases. We take it for the same loss of slice swing that stalls the chains at 1615 MHz
+(doc/failures.md); a run at 745 MHz with the driver's wiring removed was not made.
+
 ### Crossings
 
 `make crossings` runs the whole circuit outside CI at eleven crossings of process, supply,
-temperature and passives, including both supply splits, on the extracted quad, in both bands and
-with the power-down current and the wake-up. At commit da41257 no crossing misses a row of the
-specification or comes within its guard. Three crossings with low resistors at 85 C fall under the
-project's 13.5 dBm IIP3 margin (+12.44 dBm at ss_hot_low), the rise at ss_hot_low reaches 60.7 ps,
-and the IF pair and bleed sources run short of headroom there. Each is listed in signoff/pending.
-The power-down current stays at or under 21.2 uA and the wake-up within 0.003 dB at every crossing.
-doc/crossings.md holds every figure with its command.
+temperature and passives, including both supply splits, on the extracted LO path and quad, in both
+bands and with the power-down current and the wake-up. At commit 7850907 no crossing misses a row
+of the specification in GSM900 or comes within its guard. Three crossings with low resistors at
+85 C fall under the project's 13.5 dBm IIP3 margin (+12.59 dBm at ff_hot_low_vdd), the rise at
+ss_hot_low reaches 61.5 ps, and the IF pair and bleed sources run short of headroom there. In
+DCS1800 the driver stalls at sf_cold and runs at 21% duty at ss_cold_low. Each is listed in
+signoff/pending. The power-down current stays at or under 21.5 uA and the wake-up within 0.003 dB
+at every crossing. doc/crossings.md holds every figure with its command.
 
 `make buffer` runs the IF buffer alone with its bias, fed two tones at 160 and 180 MHz of
 -12.5 dBm each from 100 ohm a side. No row uses this bench.
@@ -180,7 +217,8 @@ make          # netlists, layout and extraction, signoff on every configuration,
 make test     # pytest for the measurement code, then the same
 make crossings  # the crossings of the specification's ranges, both bands and the modes, outside CI
 make skew30   # thirty mismatch samples of lo_path at SKEW_CORNER (default ss_cold)
-make picture  # doc/sr_quad.png from the GDS that signoff extract writes
+make picture  # doc/CELL.png of each drawn cell from the GDS that signoff extract writes
+make lo_driver_pairs  # extracted capacitance of the driver's complementary nets, within 3%
 make return_loss p1db linearity lo_gates  # receiver figures outside CI (doc/datasheet.md)
 make buffer   # the IF buffer alone at the four locked corners
 make function_dcs_edges return_loss_dcs  # DCS1800 band edges and LO return loss, outside CI
@@ -189,9 +227,10 @@ make plots    # the datasheet's plots from the runs above and a whole signoff ru
 ```
 
 `make netlists` writes build/netlist/CELL.spice from each xschem schematic. `make layout` runs
-layout/sr_quad.tcl in Magic batch and writes build/layout/sr_quad.mag, and `make extract` has
-signoff extract it and joins each device's fingers (spruce/merge_fingers.py), because the whole
-circuit ran five times slower on Magic's finger-by-finger netlist. The benches in benches/ are
+each script layout/CELL.tcl (sr_quad, sr_lo_driver, sr_lo_balun) in Magic batch and writes
+build/layout/CELL.mag, and `make extract` has signoff extract each cell with its own configuration
+and joins each device's fingers (spruce/merge_fingers.py), because the whole circuit ran five times
+slower on Magic's finger-by-finger netlist. The benches in benches/ are
 plain ngspice decks, and spruce/ holds the Python that reads their waveforms (tone fitting, IIP3,
 skew, loop gain, return loss, P1dB), tabulates the crossings, and holds the behavioural model
 (spruce/model.py) with its command bench (spruce/model_bench.py, decks in benches/model/). .ci/run installs the Python packages and calls
@@ -206,14 +245,15 @@ The project needs these tools, which come with the machine image:
 |---|---|
 | ngspice 45 | every simulation |
 | xschem 3.4 | schematics and their netlists |
-| Magic and netgen | the quad's layout, its extraction and LVS (through signoff) |
+| Magic and netgen | the drawn cells' layout, their extraction and LVS (through signoff) |
 | KLayout | DRC (through signoff) and the layout picture |
 | signoff | the project's sign-off. Only its last line, SIGNOFF PASS, is signed off. |
 | sky130A under PDK_ROOT | device models and xschem symbols |
 | Python 3 with numpy, scipy, pytest and matplotlib | measurements, the model, the plots and the tests (requirements.txt) |
 
 signoff reads signoff/spruce_ring.toml, which includes signoff/spruce_ring.limits.toml, a copy of
-the locked limits, and signoff/sr_quad.toml, the drawn quad on its own (kind analog). What is not met or not built yet is listed in signoff/pending, which .ci/run
+the locked limits, and signoff/sr_quad.toml, signoff/sr_lo_driver.toml and signoff/sr_lo_balun.toml,
+each drawn cell on its own (kind analog). What is not met or not built yet is listed in signoff/pending, which .ci/run
 prints.
 
 ## Folders
@@ -221,7 +261,7 @@ prints.
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic and symbol for each leaf cell |
-| layout/ | sr_quad.tcl, the quad's Magic script, and picture.py |
+| layout/ | the Magic scripts of the drawn cells (sr_quad.tcl, sr_lo_driver.tcl, sr_lo_balun.tcl) and picture.py |
 | spice/ | spruce_ring.spice, the top level |
 | benches/ | ngspice decks and the shared fixtures |
 | spruce/ | Python measurements used as the benches' posts, the behavioural model and its bench |

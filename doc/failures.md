@@ -554,3 +554,89 @@ the gate bias resistors did not help (+14.13 and +14.65 dBm, 0.05 dB less gain).
 of W 4.6 um, which also brings the trip back to 2.6 mV over the unswitched replica (3.9 mV at W 4.5),
 reads +15.04 dBm. The stretch row therefore holds by 0.04 dB in this start state, and would read
 +14.69 dBm in the other (signoff/pending, iip3_start_state).
+
+## Driver layout: limiter outputs 2.9% apart
+
+The first drawing of sr_lo_driver put 33.7 fF on limit_p and 34.7 fF on limit_n (`make
+lo_driver_pairs`), against the 3% that every complementary pair of the driver must hold. The limiter's
+output tracks sat in one channel above the pair, and limit_n's track ran beside the balun input
+tracks, which carry their own swing. An empty track between them (t_spare in layout/sr_lo_driver.tcl)
+brought the pair to 34.2 and 34.3 fF, 0.35% apart.
+
+## Driver layout: spacing to the MIM plates
+
+The first drawing of sr_lo_driver failed DRC at the MIM field over the chains (capm.2b_a, capm.8 and
+capm.11 in Magic's rules: metal 3 islands and via stacks too close to a capacitor's plate) and at a
+few places in the chains (nwell.2a, li.3, and met1.2 where the N and P drains of stage 3 met one
+track). The islands were moved out of the plates' keep-out, and the top plates are joined on metal 4
+in the gaps between the rows of units, because the kit's generator runs the metal 4 strap of each
+bottom plate along the unit's whole side and its via4 draws nothing over a top plate.
+
+## Balun layout: metal 1 wider than 3 um at the drain bar
+
+The first drawing of sr_lo_balun failed Magic's met1.3a and the KLayout deck's m4.5ab. Each drain
+bar merged with its load's contact into metal 1 more than 3 um wide both ways, which asks for 0.28 um
+to the next metal, and the MOS generator's source and drain columns sit 0.25 um apart. The bar now
+reaches the load through a neck 2 um wide. The metal 4 extension of C3 was 0.395 um from its top
+plate, and wide metal 4 needs 0.4 um.
+
+## Driver outputs carry twice the estimated wiring
+
+The schematic carried 20 fF (cw_lo_dp, cw_lo_dn) on each driver output for a 100 um route. The
+extraction of the drawn driver gives 38.6 fF on each, of which 20.0 fF goes to vddlo and 13.3 fF to
+vss, nearly all of it between the interleaved drain and source columns of stage 3's PMOS and its
+cross-coupled pair rather than in the 16 um of output wire. The signoff run at commit 7850907 reads
+6.30 mA on vddlo at tt against 5.98 mA with the driver's schematic (`signoff sim
+signoff/spruce_ring.toml lo_path --corner tt --samples 0` at commit b27bf10), and 24.96 mA in all
+against 24.52 mA. That stays under the 25.06 mA that the drawn LO path may reach (24.06 mA after the
+margins work, plus 1 mA), by 0.1 mA. The drain columns are set by the devices' width and the
+generator's pitch, so the figure is kept, and the quad's own bench (benches/quad.sp) now loads its
+replica of stage 3 with the extracted 38.6 fF.
+
+## Drawn driver stalls at 1615 MHz at the cold corners
+
+With the drawn driver and balun in the whole circuit (signoff run at commit 7850907), the LO chains
+stop switching at 1615 MHz at ss_cold and sf_cold (1.62 V, -40 C). lo_n rests at vddlo and lo_p at
+vss in the nominal run, six of the eight ss_cold samples of lo_path_dcs give phases that are not
+complementary, and the DCS1800 gain falls to -60 dB at ss_cold. GSM900 at 745 MHz keeps every row.
+
+Probes of the nominal ss_cold run (lo_path_dcs with the driver's inner nets saved) against the same
+run with the driver's schematic and its 20 fF output loads:
+- the limiter outputs swing 0.82 V peak to peak against 0.93 V, the slice nodes 0.67 V against 0.81 V
+- stage 1's outputs no longer reach the rails together (chain_p1 0.33 to 1.61 V, chain_n1 -0.01 to
+  0.85 V), so the cross-coupled pair MX1 holds one state and stages 2 and 3 stay put
+- the extraction adds 34 fF to each limiter output (7.8 fF of it to the tail and 6.2 fF between the
+  two outputs, from the alternating units), 29 fF to each slice node and 23 to 31 fF to each chain
+  node
+
+With every wiring capacitor of the extraction removed, the same run switches again (46 and 52% duty,
+6.5 ps of skew), and removing any one group alone (limiter, slice or chain nets) does not. A loss of
+0.14 V of slice swing is enough to stall the chains, so the schematic had little margin at this
+corner. Attempts, each a copy of the
+ss_cold run folder with the extracted netlist edited and lo_path's post at 1615 MHz:
+1. cross-coupled pair of stage 1 at 0.8 times its width: still stalled
+2. stage 1 at 1.25 times its width: still stalled
+3. limiter loads L 1.6 with the tail at 1.9 mA, the same swing at more bandwidth: switches, but at 31
+   and 69% duty and 7.1 ps of skew
+4. tail at 1.8 mA, loads L 2: 33 and 67% duty, 8.6 ps; at 1.9 mA 40 and 62% duty, 9.9 ps
+5. cross-coupled pairs of stages 1 and 2 at half their width: 17 and 84% duty
+6. coupling capacitors CC1 and CC2 at 14 by 14 um: still stalled; with the tail at 1.7 mA, 16 and
+   83% duty
+7. tail at 1.7 mA alone: 18 and 83% duty
+
+No attempt brings the duty within 44 to 56% at ss_cold, so the six DCS1800 rows at the cold corners
+are open in signoff/pending. The limiter's outputs and the slice nodes need less wiring (units
+placed closer, the tail and the opposite output kept off the output tracks) before its current is
+raised.
+
+## Skew at ss_cold on the drawn driver
+
+At 745 MHz and ss_cold the nominal skew grows from 1.08 ps on the driver's schematic (`signoff sim
+signoff/spruce_ring.toml lo_path --corner tt,ss_cold --samples 0` at commit b27bf10) to 3.93 ps on
+its extraction (`make skew30` at commit 7850907), more than the 1 ps that drawing may move it. The
+offsets at the two edges have opposite signs (+3.93 and -3.16 ps) and the duty moves from 49.8 and
+50.3% to 47.8 and 51.6%, so the phases are not delayed against each other but each is held high
+for a different share of the cycle. That is the signature of the slicer's trip meeting a slower
+input edge, and we take it for the same loss of slice swing that stalls the chains at 1615 MHz
+(above). A run at 745 MHz with the driver's wiring removed was not made. The worst of eight samples
+at ss_cold is 4.53 ps in CI and the worst of thirty 6.16 ps, against 15 ps.
