@@ -147,27 +147,14 @@ def balance(time, positive, negative, frequency):
     return 20 * np.log10(abs(ratio)), float(np.degrees(np.angle(ratio)) % 360)
 
 
-def figures(time, lo_p, lo_n, if_volts, frequency, supply_amps=None, lo_dbm=0.0, if_ohms=200.0, lo_supply=None):
-    """Figures at the quad gates and the IF load.
-
-    supply_amps is the pair of vdda and vddlo currents, and lo_supply the local vddlo beside the gates.
-    """
+def gate_timing(time, lo_p, lo_n, frequency):
+    """Skew as the larger of the two mean offsets between opposite edges, with each phase's edges and duty."""
     period = 1 / frequency
     levels = [sum(swing(v)) / 2 for v in (lo_p, lo_n)]
     p_rise, p_fall = (crossings(time, lo_p, levels[0], rising) for rising in (True, False))
     n_rise, n_fall = (crossings(time, lo_n, levels[1], rising) for rising in (True, False))
     offsets = [mean_offset(p_rise, n_fall, period), mean_offset(p_fall, n_rise, period)]
-    amplitudes, _ = tones.fit(time, if_volts, [frequency * k for k in range(1, 8)])
-    found = {}
-    if supply_amps is not None:
-        analog, lo = (1e3 * cycle_mean(time, amps, frequency) for amps in supply_amps)
-        found |= {"idd_ma": analog + lo, "idd_a_ma": analog, "idd_lo_ma": lo}
-    if lo_supply is not None:
-        excess, level = overshoot(time, lo_p, lo_n, lo_supply)
-        mean = cycle_mean(time, lo_supply, frequency)
-        found |= {"lo_gate_plateau_v": level, "lo_overshoot_mv": 1e3 * excess,
-                  "vddlo_mean_v": mean, "vddlo_peak_mv": 1e3 * (float(lo_supply.max()) - mean)}
-    return found | {
+    return {
         "skew_ps": 1e12 * max(map(abs, offsets)),
         "offset_rise_ps": 1e12 * offsets[0],
         "offset_fall_ps": 1e12 * offsets[1],
@@ -177,6 +164,25 @@ def figures(time, lo_p, lo_n, if_volts, frequency, supply_amps=None, lo_dbm=0.0,
         "fall_p_ps": 1e12 * edge_time(time, lo_p, False),
         "rise_n_ps": 1e12 * edge_time(time, lo_n, True),
         "fall_n_ps": 1e12 * edge_time(time, lo_n, False),
+    }
+
+
+def figures(time, lo_p, lo_n, if_volts, frequency, supply_amps=None, lo_dbm=0.0, if_ohms=200.0, lo_supply=None):
+    """Figures at the quad gates and the IF load.
+
+    supply_amps is the pair of vdda and vddlo currents, and lo_supply the local vddlo beside the gates.
+    """
+    amplitudes, _ = tones.fit(time, if_volts, [frequency * k for k in range(1, 8)])
+    found = gate_timing(time, lo_p, lo_n, frequency)
+    if supply_amps is not None:
+        analog, lo = (1e3 * cycle_mean(time, amps, frequency) for amps in supply_amps)
+        found |= {"idd_ma": analog + lo, "idd_a_ma": analog, "idd_lo_ma": lo}
+    if lo_supply is not None:
+        excess, level = overshoot(time, lo_p, lo_n, lo_supply)
+        mean = cycle_mean(time, lo_supply, frequency)
+        found |= {"lo_gate_plateau_v": level, "lo_overshoot_mv": 1e3 * excess,
+                  "vddlo_mean_v": mean, "vddlo_peak_mv": 1e3 * (float(lo_supply.max()) - mean)}
+    return found | {
         "isolation_db": lo_dbm - tones.dbm(amplitudes[frequency], if_ohms),
         "lo_gate_max_v": float(max(lo_p.max(), lo_n.max())),
         "lo_gate_min_v": float(min(lo_p.min(), lo_n.min())),

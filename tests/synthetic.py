@@ -25,3 +25,21 @@ def write_table(path, columns):
         stream.write(" ".join(f"{name:<15}" for name in names) + "\n")
         for row in rows:
             stream.write(" ".join(f"{value: .8e}" for value in row) + "\n")
+
+
+def square(time, period, rise_at, fall_at, edge, low=0.0, high=1.8):
+    """A periodic trapezoid through half swing at rise_at going up and at fall_at going down."""
+    phase = (time - rise_at) % period
+    high_for = (fall_at - rise_at) % period
+    level = np.select(
+        [phase < edge / 2, phase < high_for - edge / 2, phase < high_for + edge / 2, phase > period - edge / 2],
+        [0.5 + phase / edge, 1.0, 0.5 - (phase - high_for) / edge, 0.5 + (phase - period) / edge],
+        0.0)
+    return low + (high - low) * level
+
+
+def lo_phases(time, period, rise_offset, fall_offset, duty=0.5, edge=50e-12):
+    """lo_p rises rise_offset after lo_n falls, and falls fall_offset after lo_n rises."""
+    lo_p = square(time, period, 0.1e-9, 0.1e-9 + duty * period, edge)
+    lo_n = square(time, period, 0.1e-9 + duty * period - fall_offset, 0.1e-9 - rise_offset, edge)
+    return lo_p, lo_n

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from spruce import lo_path
+import synthetic
 from synthetic import tone_sum, volts_for, write_table
 
 LO = 745e6
@@ -10,21 +11,11 @@ TIME = np.arange(20e-9, 40e-9, 1e-12)
 
 
 def square(time, rise_at, fall_at, edge, low=0.0, high=1.8):
-    """A periodic trapezoid through half swing at rise_at going up and at fall_at going down."""
-    phase = (time - rise_at) % PERIOD
-    high_for = (fall_at - rise_at) % PERIOD
-    level = np.select(
-        [phase < edge / 2, phase < high_for - edge / 2, phase < high_for + edge / 2, phase > PERIOD - edge / 2],
-        [0.5 + phase / edge, 1.0, 0.5 - (phase - high_for) / edge, 0.5 + (phase - PERIOD) / edge],
-        0.0)
-    return low + (high - low) * level
+    return synthetic.square(time, PERIOD, rise_at, fall_at, edge, low, high)
 
 
 def phases(rise_offset, fall_offset, duty=0.5, edge=50e-12):
-    """lo_p rises rise_offset after lo_n falls, and falls fall_offset after lo_n rises."""
-    lo_p = square(TIME, 0.1e-9, 0.1e-9 + duty * PERIOD, edge)
-    lo_n = square(TIME, 0.1e-9 + duty * PERIOD - fall_offset, 0.1e-9 - rise_offset, edge)
-    return lo_p, lo_n
+    return synthetic.lo_phases(TIME, PERIOD, rise_offset, fall_offset, duty, edge)
 
 
 def test_skew_is_the_larger_offset_in_either_order():
