@@ -352,3 +352,9 @@ with the run that shows it and its state.
      - minor
      - Left to the assembly's layout and its own configuration.
      - None yet.
+   * - L6
+     - Three document claims outran the circuit: power-down figures mostly a part LO cycle at tt,
+       LO return loss predating the drawn balun, DCS1800 at -40 C and 1.62 V.
+     - minor
+     - Qualified in README.md and doc/datasheet.md.
+     - Text only.

@@ -6,7 +6,8 @@ low-side LO at 720 to 745 MHz. Its main figure is an input IP3 of at least +10 d
 RF terminals. The LO arrives as a 0 dBm sine from 50 ohm and is turned on chip into a full-rail
 square wave at the switch gates, so the quad's linearity does not depend on LO power. The same
 circuit serves DCS1800 (1710 to 1785 MHz, LO 1540 to 1615 MHz) behind a balun tuned to that band,
-and a pin en, active high, puts the whole IP into power-down.
+except at -40 C with a 1.62 V supply, where the drawn LO driver stalls on slow NMOS at every LO
+frequency run there (1577.5 to 1615 MHz) and the DCS1800 rows are missed. A pin en, active high, puts the whole IP into power-down.
 
 ```
  lo_in ─[sr_lo_balun]─ lo_bp/lo_bn ─[sr_lo_driver]─ lo_dp/lo_dn ─┐
@@ -80,15 +81,15 @@ The DCS1800 and power-down rows are the project's own, in signoff/spruce_ring.to
 | Supply current at 1615 MHz, tt (lo_path_dcs) | at most 33 mA | 30.26 mA | | extracted LO path and quad | met |
 | Model against transistor gain, DCS1800, tt (model_dcs) | at most 0.5 dB | 0.015 dB | | model and extracted LO path and quad | met |
 | DCS1800 intermodulation margin (model_dcs) | at least 8.7 dB | no fit at ss_cold, -16.8 dB at sf_cold | 15.8 to 19.1 dB elsewhere | model | open |
-| Power-down current, en low, LO running (power_down) | at most 100 uA | 28.0 uA, ff_hot | 5.7 to 28.0 uA | extracted LO path and quad | met |
-| Power-down current, tt (power_down) | at most 10 uA | 6.30 uA | | extracted LO path and quad | met |
+| Power-down current, en low, LO running, mean over 10 to 60 ns, part LO cycle included (power_down) | at most 100 uA | 28.0 uA, ff_hot | 5.7 to 28.0 uA | extracted LO path and quad | met |
+| Power-down current, tt, the same mean (power_down) | at most 10 uA | 6.30 uA | | extracted LO path and quad | met |
 | Gain 0.5 us after en rises, against the settled run (wake_up) | at most 0.5 dB | 0.0013 dB, sf_cold | | extracted LO path and quad | met |
 
 Every row of the specification is met on the extracted LO path and quad. The noise figure row is
 open in signoff/pending with its best figure after the recorded attempts of doc/failures.md. The
-drawn driver stalls at 1615 MHz at ss_cold and sf_cold (1.62 V, -40 C): the extracted wiring of its
-limiter, slice and chain nets takes 0.14 V off the slice swing, and stage 1 no longer flips its
-cross-coupled pair. The six DCS1800 rows that this breaks are open in signoff/pending, with seven
+drawn driver stalls at ss_cold and sf_cold (1.62 V, -40 C), at each DCS1800 LO frequency run there
+(1577.5, 1590 and 1615 MHz): the extracted wiring of its limiter, slice and chain nets takes 0.14 V
+off the slice swing at 1615 MHz, and stage 1 no longer flips its cross-coupled pair. The six DCS1800 rows that this breaks are open in signoff/pending, with seven
 recorded attempts in doc/failures.md. The stretch IIP3 at tt holds by 0.15 dB, and the two-tone
 reading there falls on one of two start states of the LO chains (signoff/pending,
 iip3_start_state). The IF buffer runs at 14.6 mA so that DCS1800 stays under 33 mA. The wake-up
@@ -114,7 +115,9 @@ The same run also printed these figures, which have no limit:
 - 10 to 90% edges at the gates rise in 41.4 to 59.7 ps and fall in 34.0 to 47.5 ps over every
   sample at 745 MHz
 - the RF fixture loses 0.61 dB into 200 ohm, which the IIP3 figure takes off the source power
-- with en low, vddlo carries 6.14 uA of the 6.30 uA at tt and 21.5 of the 28.0 uA at ff_hot
+- with en low, vddlo carries 6.14 uA of the 6.30 uA at tt and 21.5 of the 28.0 uA at ff_hot (mean
+  over 10 to 60 ns with the LO running, part LO cycle included; at tt that part, not a static
+  current, makes most of the figure)
 
 ### LO gate voltage
 
@@ -192,7 +195,8 @@ of the specification in GSM900 or comes within its guard. Three crossings with l
 85 C fall under the project's 13.5 dBm IIP3 margin (+12.59 dBm at ff_hot_low_vdd), the rise at
 ss_hot_low reaches 61.5 ps, and the IF pair and bleed sources run short of headroom there. In
 DCS1800 the driver stalls at sf_cold and runs at 21% duty at ss_cold_low. Each is listed in
-signoff/pending. The power-down current stays at or under 21.5 uA and the wake-up within 0.003 dB
+signoff/pending. The power-down current (mean over 10 to 60 ns with the LO running, part LO cycle
+included) stays at or under 21.5 uA and the wake-up within 0.003 dB
 at every crossing. doc/crossings.md holds every figure with its command.
 
 `make buffer` runs the IF buffer alone with its bias, fed two tones at 160 and 180 MHz of
@@ -206,8 +210,8 @@ at every crossing. doc/crossings.md holds every figure with its command.
 | vddlo | supply | 1.62 to 1.98 V for the LO driver and the quad's last stage, independent of vdda |
 | vss | ground | common ground |
 | en | input | enable, active high, CMOS levels of vdda; low puts the whole IP into power-down |
-| lo_in | input | LO, 0 dBm from 50 ohm, 720 to 745 MHz (GSM900) or 1540 to 1615 MHz (DCS1800), AC-coupled inside |
-| rf_p, rf_n | input | RF from the external 1:2 balun tuned to the band, 200 ohm differential, DC 0 V; 890 to 915 or 1710 to 1785 MHz |
+| lo_in | input | LO, 0 dBm from 50 ohm, 720 to 745 MHz (GSM900) or 1540 to 1615 MHz (DCS1800, not met at -40 C and 1.62 V), AC-coupled inside |
+| rf_p, rf_n | input | RF from the external 1:2 balun tuned to the band, 200 ohm differential, DC 0 V; 890 to 915 or 1710 to 1785 MHz (DCS1800, not met at -40 C and 1.62 V) |
 | if_p, if_n | output | 170 MHz IF into a 200 ohm differential SAW load |
 
 ## Building and checking

@@ -67,7 +67,9 @@ rows at +10 dBm, -5 dB and 6.9 ps).
   to 5.95 ps of nominal skew at 1615 MHz.
 - The power-down current stays at or under 21.5 uA (fs_hot), and both supply splits give 5.8 uA
   (split_a_high) and 7.1 uA (split_lo_high), so with en low neither the en buffer nor the level
-  shifter draws crowbar current with vdda and vddlo 0.36 V apart either way. With en high the level
+  shifter draws crowbar current with vdda and vddlo 0.36 V apart either way. Each figure is the mean
+  over 10 to 60 ns with the LO running, part LO cycle included (doc/datasheet.md, Power-down and
+  wake-up), so the figures of a few uA name no static path on vddlo. With en high the level
   shifter is a cross-coupled pair with no inverter across the domains, and no bench separates its
   current from the rest. The wake-up lands within 0.003 dB of the settled gain at every crossing.
   The wake-up row's 0.5 dB limit equals the tool's 0.5 dB guard, so every wake-up figure below is

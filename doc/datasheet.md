@@ -6,8 +6,9 @@ Its four nfet_01v8 switches carry no DC current, and their gates are driven rail
 on-chip LO chain from a 0 dBm sine, so the quad's linearity does not depend on LO power. The IF
 leaves through a source-degenerated differential pair into a 200 ohm SAW filter. Nothing is
 trimmed. The same circuit serves DCS1800 (1710 to 1785 MHz, LO 1540 to 1615 MHz low-side, the same
-170 MHz IF) behind a 1:2 balun tuned to 1747.5 MHz, with no pin to select the band, and a pin en
-puts the whole IP into power-down.
+170 MHz IF) behind a 1:2 balun tuned to 1747.5 MHz, with no pin to select the band, except at -40 C
+with a 1.62 V supply, where the drawn LO driver stalls on slow NMOS at every LO frequency run there
+(1577.5 to 1615 MHz) and the DCS1800 rows are missed. A pin en puts the whole IP into power-down.
 
 ```
  lo_in ─[sr_lo_balun]─ lo_bp/lo_bn ─[sr_lo_driver]─ lo_dp/lo_dn ─┐
@@ -49,8 +50,8 @@ balun's by its 11 coupling units.
 | vddlo | supply | 1.62 to 1.98 V for the LO driver and the quad's last stage, independent of vdda |
 | vss | ground | common ground (exposed pad) |
 | en | input | enable, active high, CMOS levels of vdda; low puts the whole IP into power-down |
-| lo_in | input | LO, 0 dBm from 50 ohm, 720 to 745 MHz (GSM900) or 1540 to 1615 MHz (DCS1800), AC-coupled inside |
-| rf_p, rf_n | input | RF from an external 1:2 balun tuned to the band, 200 ohm differential, DC 0 V; 890 to 915 or 1710 to 1785 MHz |
+| lo_in | input | LO, 0 dBm from 50 ohm, 720 to 745 MHz (GSM900) or 1540 to 1615 MHz (DCS1800, not met at -40 C and 1.62 V), AC-coupled inside |
+| rf_p, rf_n | input | RF from an external 1:2 balun tuned to the band, 200 ohm differential, DC 0 V; 890 to 915 or 1710 to 1785 MHz (DCS1800, not met at -40 C and 1.62 V) |
 | if_p, if_n | output | 170 MHz IF into a 200 ohm differential SAW load |
 
 ## Power-down
@@ -80,13 +81,13 @@ judges the conversion gain 0.5 us after en rises against the settled circuit's.
 | Temperature | -40 to 85 C | |
 | RF | 890 to 915 MHz | through a tuned 1:2 balun of Q 20 from 50 ohm |
 | LO | 720 to 745 MHz, 0 dBm from 50 ohm | -3 and +3 dBm run at ss_cold and ff_hot (doc/crossings.md) |
-| RF, DCS1800 | 1710 to 1785 MHz | through a tuned 1:2 balun of Q 20 at 1747.5 MHz |
-| LO, DCS1800 | 1540 to 1615 MHz, 0 dBm from 50 ohm | |
+| RF, DCS1800 | 1710 to 1785 MHz | through a tuned 1:2 balun of Q 20 at 1747.5 MHz; not met at -40 C and 1.62 V |
+| LO, DCS1800 | 1540 to 1615 MHz, 0 dBm from 50 ohm | the LO chains stall at -40 C and 1.62 V (DCS1800 table) |
 | en | CMOS levels of vdda, active high | driven through 100 ohm with a real edge in every bench |
 | IF | 170 MHz into 200 ohm differential | |
 | Supply current, GSM900 | 24.5 mA at tt (vdda 18.5, vddlo 6.0 mA) | 17.1 to 35.8 mA over the corners and samples |
 | Supply current, DCS1800 | 29.5 mA at tt with the LO at 1615 MHz (vdda 18.5, vddlo 10.9 mA) | 21.3 to 41.7 mA over the corners and samples |
-| Supply current, power-down | 6.1 uA at tt | 5.4 to 28.1 uA over the corners |
+| Supply current, power-down | 6.30 uA at tt | 5.70 to 27.96 uA over the corners; mean over 10 to 60 ns with the LO running, part LO cycle included (Power-down and wake-up) |
 
 The quad's channels sit at 0 V, so an on-switch sees its whole gate voltage, and the gates sit at
 vddlo for half of each cycle. With vddlo at 1.98 V (ff_hot) they settle at 1.977 V and peak at
@@ -159,9 +160,10 @@ lo_path_dcs runs the LO at 1615 MHz, the top of the band, where the LO path is h
 | Model against transistor conversion gain (model_dcs), dB | at most 0.5 at tt | 0.015 | no fit | 0.016 | 0.022 | 9.78 | model and extracted LO path and quad |
 | DCS1800 intermodulation margin (model_dcs), dB | at least 8.7 | 19.1 | **no fit** | 15.8 | 18.2 | **-16.8** | model |
 
-Figures in bold miss their rows. With the drawn driver the LO chains stall at 1615 MHz at the two
-cold corners at 1.62 V, where the extracted wiring of the limiter, slice and chain nets leaves stage 1
-too little swing to flip its cross-coupled pair (doc/failures.md, Drawn driver stalls at 1615 MHz
+Figures in bold miss their rows. With the drawn driver the LO chains stall at the two cold corners
+at 1.62 V, with the LO at 1577.5 MHz (function_dcs), 1590 MHz (two_tone_dcs) and 1615 MHz, where
+the extracted wiring of the limiter, slice and chain nets leaves stage 1 too little swing to flip
+its cross-coupled pair (doc/failures.md, Drawn driver stalls at 1615 MHz
 at the cold corners). These six rows are open in signoff/pending. At 1615 MHz and tt the supply
 current splits into 18.67 mA on vdda and 11.59 mA on vddlo, 0.79 mA more than on the driver's
 schematic. At ff_hot the eight samples keep 50.3 to 51.1% duty at 1615 MHz.
@@ -180,7 +182,10 @@ low and the LO running. The wake-up deck runs once from the .op with en high (th
 and once with en rising at 20 ns from power-down, both with the LO and a -20 dBm RF tone. The
 wake-up time is the start of the first 50 ns window after en rises from which every later window's
 gain lies within 0.5 dB of the reference. Most of the power-down current at ff_hot is leakage of the
-driver's wide devices on vddlo.
+driver's wide devices on vddlo. The 50 ns window spans 37.25 LO cycles, so each figure includes part
+of a cycle of the AC current that the LO's ground return drives through the vddlo decoupling. At tt
+and at the slow corners that part, not a static current, makes most of the figure, and the vddlo
+split says nothing about a path on vddlo.
 
 ![Wake-up at every corner](wake_up.png)
 
@@ -344,7 +349,8 @@ receiver's noise factor, so an LNA of 1 dB noise figure would give a cascade of 
 ## Receiver figures outside CI
 
 These run from make targets and gate nothing. They ran on the circuit and extracted quad of commit
-db0fb09, without mismatch.
+db0fb09, without mismatch. The LO column predates the drawn balun, which matches lo_in less well than
+the column shows.
 
 | Corner | RF return loss at the fixture's 50 ohm input | LO return loss at lo_in, 0 dBm | Input impedance at rf_p/rf_n | Input P1dB at 902.5 MHz (source power) |
 |---|---|---|---|---|
@@ -364,7 +370,10 @@ two-tone bench at -20, -15 and -10 dBm at tt and ss_cold, to 130 ns, for the plo
 ### DCS1800 band edges and return loss
 
 `make function_dcs_edges` and `make return_loss_dcs` ran on the circuit of commit da41257, without
-mismatch, with the fixture centred at 1747.5 MHz. The LO return loss at lo_in comes from the LO at
+mismatch, with the fixture centred at 1747.5 MHz. They predate the drawn balun and driver and were not
+run again on them. At ss_cold and sf_cold the drawn driver stalls at every LO frequency run on it
+(1577.5 to 1615 MHz, DCS1800 table), so those two rows do not describe the landed circuit, and the
+band edges were not run on it. The LO return loss at lo_in comes from the LO at
 1540, 1577.5 and 1615 MHz at 0 dBm, and the RF return loss and input impedance from the same runs.
 
 | Corner | Conversion gain at 1710 and 1785 MHz | LO return loss, 1540 to 1615 MHz | RF return loss at the fixture's 50 ohm input |
@@ -408,7 +417,8 @@ the circuit of commit da41257.
   the bias at zero.
 - `make power_down_split` runs the power-down current where vdda and vddlo sit 0.36 V apart. It reads
   5.49 uA at split_a_high (vdda 1.98 V, vddlo 1.62 V) and 7.16 uA at split_lo_high (vdda 1.62 V,
-  vddlo 1.98 V).
+  vddlo 1.98 V), each the mean over 10 to 60 ns with the LO running, part LO cycle included
+  (Power-down and wake-up).
 - `make wake_leg_open` runs the wake-up on a copy with the start-up injection device's drain left
   open (tests/faults/start_leg_open.patch). The bias never wakes at tt, ss_cold, ss_hot and sf_cold
   (0.05 to 0.97 mA of supply current and -89 to -112 dB of gain 0.5 us after en rises), and wakes by
