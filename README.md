@@ -7,7 +7,8 @@ RF terminals. The LO arrives as a 0 dBm sine from 50 ohm and is turned on chip i
 square wave at the switch gates, so the quad's linearity does not depend on LO power. The same
 circuit serves DCS1800 (1710 to 1785 MHz, LO 1540 to 1615 MHz) behind a balun tuned to that band,
 except at -40 C with a 1.62 V supply, where the drawn LO driver stalls on slow NMOS at every LO
-frequency run there (1577.5 to 1615 MHz) and the DCS1800 rows are missed. A pin en, active high, puts the whole IP into power-down.
+frequency run there (1577.5 to 1615 MHz) and the DCS1800 rows are missed. A pin en, active high,
+puts the whole IP into power-down.
 
 ```
  lo_in ─[sr_lo_balun]─ lo_bp/lo_bn ─[sr_lo_driver]─ lo_dp/lo_dn ─┐
@@ -89,8 +90,9 @@ Every row of the specification is met on the extracted LO path and quad. The noi
 open in signoff/pending with its best figure after the recorded attempts of doc/failures.md. The
 drawn driver stalls at ss_cold and sf_cold (1.62 V, -40 C), at each DCS1800 LO frequency run there
 (1577.5, 1590 and 1615 MHz): the extracted wiring of its limiter, slice and chain nets takes 0.14 V
-off the slice swing at 1615 MHz, and stage 1 no longer flips its cross-coupled pair. The six DCS1800 rows that this breaks are open in signoff/pending, with seven
-recorded attempts in doc/failures.md. The stretch IIP3 at tt holds by 0.15 dB, and the two-tone
+off the slice swing at 1615 MHz, and stage 1 no longer flips its cross-coupled pair. The six
+DCS1800 rows that this breaks are open in signoff/pending, with seven recorded attempts in
+doc/failures.md. The stretch IIP3 at tt holds by 0.15 dB, and the two-tone
 reading there falls on one of two start states of the LO chains (signoff/pending,
 iip3_start_state). The IF buffer runs at 14.6 mA so that DCS1800 stays under 33 mA. The wake-up
 takes 125 ns (ff_hot) to 250 ns (ss_cold, sf_cold) from en rising to a gain within 0.5 dB of the

@@ -6,9 +6,10 @@ Its four nfet_01v8 switches carry no DC current, and their gates are driven rail
 on-chip LO chain from a 0 dBm sine, so the quad's linearity does not depend on LO power. The IF
 leaves through a source-degenerated differential pair into a 200 ohm SAW filter. Nothing is
 trimmed. The same circuit serves DCS1800 (1710 to 1785 MHz, LO 1540 to 1615 MHz low-side, the same
-170 MHz IF) behind a 1:2 balun tuned to 1747.5 MHz, with no pin to select the band, except at -40 C
-with a 1.62 V supply, where the drawn LO driver stalls on slow NMOS at every LO frequency run there
-(1577.5 to 1615 MHz) and the DCS1800 rows are missed. A pin en puts the whole IP into power-down.
+170 MHz IF) behind a 1:2 balun tuned to 1747.5 MHz, with no pin to select the band. It does not at
+-40 C with a 1.62 V supply, where the drawn LO driver stalls on slow NMOS at every LO frequency run
+there (1577.5 to 1615 MHz) and the DCS1800 rows are missed. A pin en puts the whole IP into
+power-down.
 
 ```
  lo_in ─[sr_lo_balun]─ lo_bp/lo_bn ─[sr_lo_driver]─ lo_dp/lo_dn ─┐
@@ -372,8 +373,8 @@ two-tone bench at -20, -15 and -10 dBm at tt and ss_cold, to 130 ns, for the plo
 `make function_dcs_edges` and `make return_loss_dcs` ran on the circuit of commit da41257, without
 mismatch, with the fixture centred at 1747.5 MHz. They predate the drawn balun and driver and were not
 run again on them. At ss_cold and sf_cold the drawn driver stalls at every LO frequency run on it
-(1577.5 to 1615 MHz, DCS1800 table), so those two rows do not describe the landed circuit, and the
-band edges were not run on it. The LO return loss at lo_in comes from the LO at
+(1577.5 to 1615 MHz, DCS1800 table), so those two rows do not describe the landed circuit. The LO
+return loss at lo_in comes from the LO at
 1540, 1577.5 and 1615 MHz at 0 dBm, and the RF return loss and input impedance from the same runs.
 
 | Corner | Conversion gain at 1710 and 1785 MHz | LO return loss, 1540 to 1615 MHz | RF return loss at the fixture's 50 ohm input |
